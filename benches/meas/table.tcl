@@ -1,0 +1,139 @@
+# Measurement table reader
+
+namespace eval meas {
+    variable tool [file rootname [file tail $::argv0]]
+    variable largest 1.7976931348623157e308
+}
+
+# Report an error and stop
+proc meas::fail {message} {
+    variable tool
+    puts stderr "$tool: error: $message"
+    exit 1
+}
+
+proc meas::note {message} {
+    variable tool
+    puts stderr "$tool: $message"
+}
+
+# Convert one field, or return an empty string
+# Only plain and E notation are accepted, so nan, inf and hexadecimal never pass.
+proc meas::number {text} {
+    variable largest
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return ""
+    }
+    set value [expr {double($text)}]
+    if {abs($value) > $largest} {
+        return ""
+    }
+    return $value
+}
+
+proc meas::positive {text option} {
+    set value [number $text]
+    if {$value eq "" || $value <= 0} {
+        fail "$option must be a positive number, not '$text'"
+    }
+    return $value
+}
+
+# Split options from file arguments
+proc meas::options {arguments known} {
+    set options [dict create]
+    set files {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {[string match --* $word]} {
+            if {$word ni $known} {
+                fail "unknown option $word"
+            }
+            if {$index + 1 >= [llength $arguments]} {
+                fail "$word needs a value"
+            }
+            dict set options $word [lindex $arguments [incr index]]
+        } else {
+            lappend files $word
+        }
+    }
+    return [list $options $files]
+}
+
+# Read a header line and rows of numbers
+proc meas::read_table {path columns minimum} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set rows {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+
+        if {![llength $header]} {
+            foreach field $fields {
+                if {[number $field] ne ""} {
+                    fail "$path has no header line of column names"
+                }
+            }
+            if {[llength $fields] != $columns} {
+                fail "$path has the wrong number of columns in its header ([llength $fields], not $columns)"
+            }
+            set header $fields
+            continue
+        }
+
+        if {[llength $fields] != $columns} {
+            fail "$path line $line_number has the wrong number of columns ([llength $fields], not $columns)"
+        }
+        set row {}
+        foreach field $fields {
+            set value [number $field]
+            if {$value eq ""} {
+                fail "$path line $line_number: '$field' is not a number"
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+
+    if {![llength $header]} {
+        fail "$path is empty"
+    }
+    if {[llength $rows] < $minimum} {
+        fail "$path has [llength $rows] data rows, at least $minimum needed"
+    }
+    return $rows
+}
+
+# Check the first column is a frequency axis
+proc meas::check_frequencies {path rows} {
+    set previous ""
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency < 0} {
+            fail "$path has a negative frequency ($frequency Hz)"
+        }
+        if {$previous ne "" && $frequency <= $previous} {
+            fail "$path frequencies are not strictly increasing at $frequency Hz"
+        }
+        set previous $frequency
+    }
+}
+
+# Print one figure
+proc meas::report {name value} {
+    set text [format %.6g $value]
+    if {[number $text] eq ""} {
+        fail "$name came out as $text"
+    }
+    puts "$name = $text"
+}
