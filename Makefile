@@ -7,7 +7,7 @@ CF_SKEW  ?= 0
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl typical cal test clean
+.PHONY: all netlists rtl test-rtl typical cal test clean
 
 all: netlists rtl
 
@@ -20,6 +20,22 @@ build/cells/%.spice: cells/%.sch | build/cells
 	@test -s $@
 
 build/cells:
+	mkdir -p $@
+
+# control logic, built for ngspice d_cosim
+rtl: build/ctrl/betsi_ctrl.vvp
+
+build/ctrl/betsi_ctrl.vvp: rtl/betsi_ctrl.sv rtl/betsi_ctrl_cosim.sv | build/ctrl
+	iverilog -g2012 -o $@ -s betsi_ctrl_cosim rtl/betsi_ctrl.sv rtl/betsi_ctrl_cosim.sv
+
+# self-checking testbench of the control logic
+test-rtl: build/ctrl/betsi_ctrl_tb.vvp
+	vvp -n $<
+
+build/ctrl/betsi_ctrl_tb.vvp: tests/logic/betsi_ctrl_tb.sv rtl/betsi_ctrl.sv | build/ctrl
+	iverilog -g2012 -o $@ -s betsi_ctrl_tb $^
+
+build/ctrl:
 	mkdir -p $@
 
 clean:
