@@ -1,0 +1,52 @@
+BETSI channel: enable, calibration, signal and dark integrations
+
+.param vdd=3.3 vlogic=1.2 cf_skew=0
+.param vref=0.311
+.include include/fixture.spice
+.include include/logic.spice
+.include ../top/betsi_channel.spice
+
+xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
++ rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
++ trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
+
+* fixed feedback capacitor error, cf_skew percent of 74.6 fF
+cskew inn xchan.octa {cf_skew*0.01*74.6f}
+
+* array controller: enable mid-cycle, then two gated integrations of 100 cycles
+ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
+vint integrate_src 0 pwl(0 0 155.5u 0 155.502u {vlogic} 255.5u {vlogic} 255.502u 0
++ 305.5u 0 305.502u {vlogic} 405.5u {vlogic} 405.502u 0)
+
+* light: up to 50 pA is allowed until calibration ends; excitation pulses end at 125 and
+* 275 us, with a background decaying after each, and 1 nA of fluorescence in the first window
+.param ibg=10n taubg=2u isig=1n
+bbg vdd inn i={ibg}*((time>=115u && time<125u) ? 1 : (time>=125u && time<265u) ? exp(-(time-125u)/{taubg})
++ : (time>=265u && time<275u) ? 1 : (time>=275u) ? exp(-(time-275u)/{taubg}) : 0)
+ilight vdd inn pwl(0 50p 112u 50p 113u 0 146u 0 148u {isig} 266u {isig} 268u 0)
+
+.tran 20n 415u
+
+* calibration
+.meas tran t_en when v(en)='vlogic/2' rise=1
+.meas tran t_done when v(cal_done)='vlogic/2' rise=1
+.meas tran cal_time_us param='(t_done-t_en)*1e6'
+.meas tran b4 find v(xchan.trim4) at=150u
+.meas tran b3 find v(xchan.trim3) at=150u
+.meas tran b2 find v(xchan.trim2) at=150u
+.meas tran b1 find v(xchan.trim1) at=150u
+.meas tran b0 find v(xchan.trim0) at=150u
+.meas tran code param='16*(b4>vdd/2)+8*(b3>vdd/2)+4*(b2>vdd/2)+2*(b1>vdd/2)+(b0>vdd/2)'
+
+* signal integration, T_int from the clamp opening to the sample opening
+.meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1 td=150u
+.meas tran t_sample when v(xchan.sample)='vdd/2' fall=1 td=150u
+.meas tran t_int_us param='(t_sample-t_clamp)*1e6'
+.meas tran out_signal find v(out) at=262u
+.meas tran out_dark find v(out) at=412u
+
+* gain per 1 ms at OUT, against 10 mV/pA
+.meas tran gain_mv_pa param='(out_dark-out_signal)*1e3/(isig*1e12)*(1e-3/(t_sample-t_clamp))'
+.meas tran gain_error_signed_pct param='(gain_mv_pa/10-1)*100'
+.meas tran gain_error_pct param='abs(gain_error_signed_pct)'
+.end

@@ -1,0 +1,38 @@
+* BETSI bench fixture
+
+* supplies with their source resistance
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 1n
+vvlogic vlogic_src 0 {vlogic}
+rvlogic vlogic_src vlogic 1
+cvlogic vlogic 0 1n
+
+* bias reference, 1 uA pushed into the bias diode, drawn from VDD
+ibias vdd ibias 1u
+rbias_out vdd ibias 1g
+
+* calibration reference, 40 nA drawn to ground, flowing whenever VDD is up
+iiref iref 0 40n
+riref_out iref 0 1t
+ciref iref 0 1p
+
+* reference voltages from buffered sources
+vvcm vcm_src 0 1.8
+rvcm vcm_src vcm 1k
+cvcm vcm 0 10p
+vvclamp vclamp_src 0 1.5
+rvclamp vclamp_src vclamp 1k
+cvclamp vclamp 0 10p
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+cvref vref 0 10p
+
+* photodiode junction, p+ on inn, n-well at VDD
+cpd inn vdd 0.5p
+
+* dark current, 1 pA at 85 C, halving every 8 C below
+bdark vdd inn i=1p*pwr(2, (temper-85)/8)
+
+* column line at OUT
+ccol out 0 1p

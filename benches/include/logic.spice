@@ -1,0 +1,42 @@
+* BETSI control logic through d_cosim
+
+* clock from the bench, through a kit buffer
+vclk clk_src 0 pulse(0 {vlogic} 0.5u 2n 2n 0.498u 1u)
+rclk clk_src clk_in 50
+xbuf_clk clk clk_in vlogic 0 sg13g2_buf_1
+
+* enable and integrate from the array controller
+ren en_src en_in 50
+xbuf_en en en_in vlogic 0 sg13g2_buf_1
+rint integrate_src integrate_in 50
+xbuf_int integrate integrate_in vlogic 0 sg13g2_buf_1
+
+* Keep the normal truncation-error tolerance for the bridges; ngspice would cut it to 1
+* for XSPICE devices, which doubles the time points of a run.
+.option xtrtol=7
+
+* logic inputs; one threshold, so a slow edge never reads as unknown
+aadc [clk en integrate cmp] [d_clk d_en d_int d_cmp] adc_logic
+.model adc_logic adc_bridge in_low={vlogic/2} in_high={vlogic/2}
+
+* control logic
+actrl [d_clk d_en d_int d_cmp]
++ [d_bias_en d_cmp_en d_rst d_clamp d_sample d_cal_on d_strobe d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/betsi_ctrl.vvp"]
+
+* logic outputs, through kit buffers as the cells would drive them
+adac [d_bias_en d_cmp_en d_rst d_clamp d_sample d_cal_on d_strobe d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_done]
++ [a_bias_en a_cmp_en a_rst a_clamp a_sample a_cal_on a_strobe a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 cal_done] dac_logic
+.model dac_logic dac_bridge out_low=0 out_high={vlogic} t_rise=1n t_fall=1n
+xbuf_bias_en bias_en_lv a_bias_en vlogic 0 sg13g2_buf_1
+xbuf_cmp_en cmp_en_lv a_cmp_en vlogic 0 sg13g2_buf_1
+xbuf_rst rst_lv a_rst vlogic 0 sg13g2_buf_1
+xbuf_clamp clamp_lv a_clamp vlogic 0 sg13g2_buf_1
+xbuf_sample sample_lv a_sample vlogic 0 sg13g2_buf_1
+xbuf_cal_on cal_on_lv a_cal_on vlogic 0 sg13g2_buf_1
+xbuf_strobe strobe_lv a_strobe vlogic 0 sg13g2_buf_1
+xbuf_trim4 trim4_lv a_trim4 vlogic 0 sg13g2_buf_1
+xbuf_trim3 trim3_lv a_trim3 vlogic 0 sg13g2_buf_1
+xbuf_trim2 trim2_lv a_trim2 vlogic 0 sg13g2_buf_1
+xbuf_trim1 trim1_lv a_trim1 vlogic 0 sg13g2_buf_1
+xbuf_trim0 trim0_lv a_trim0 vlogic 0 sg13g2_buf_1

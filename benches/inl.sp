@@ -1,0 +1,42 @@
+BETSI integral nonlinearity from held outputs
+
+.param vdd=3.3 vlogic=1.2 cf_skew=0 code=12
+.param vref=0.311
+.include include/fixture.spice
+.include include/sequencer.spice
+.include ../top/betsi_channel.spice
+
+xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
++ rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
++ trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
+cskew inn xchan.octa {cf_skew*0.01*74.6f}
+
+* Eight separate integrations of 100 us, one every 115 us, each read after the sample
+* switch opens, so the held value carries the switch's pedestal at that level.
+.param tint=100u period=115u s=10u e=2n
+vrst rst_src 0 pwl(0 {vlogic} {s} {vlogic} {s+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {vlogic} {period} {vlogic}) r=0
+vclamp clamp_src 0 pwl(0 {vlogic} {s+1u} {vlogic} {s+1u+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {vlogic} {period} {vlogic}) r=0
+vsample sample_src 0 pwl(0 0 {s} 0 {s+e} {vlogic} {s+tint+1u} {vlogic} {s+tint+1u+e} 0 {period} 0) r=0
+
+* photocurrent steps of 1.42 nA / 7, changed while the channel is in reset
+.param step=0.2029n
+ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+e} {2*step}
++ {3*period} {2*step} {3*period+e} {3*step} {4*period} {3*step} {4*period+e} {4*step}
++ {5*period} {4*step} {5*period+e} {5*step} {6*period} {5*step} {6*period+e} {6*step}
++ {7*period} {6*step} {7*period+e} {7*step})
+
+.tran 20n 922u
+
+.control
+run
+echo "charge_c out_v" > inl_points.txt
+let k = 0
+while k < 8
+  let t_read = k*115e-6 + 113e-6
+  meas tran held find v(out) at=$&t_read
+  let charge = k*0.2029e-9*100e-6
+  echo "$&charge $&held" >> inl_points.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+BETSI CTIA loop gain, broken at the OTA output
+
+* Run by benches/loop.tcl, which puts the corner's header and the cells, with the OTA
+* output split off as port ota, ahead of this text.
+.param mode=1 code=0 vi=1 ii=0
+.param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+* supplies, bias and references
+vvdd vdd 0 {vdd}
+ibias vdd ibias 1u
+xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+vvcm vcm_src 0 1.8
+rvcm vcm_src vcm 1k
+cvcm vcm 0 10p
+vvclamp vclamp_src 0 1.5
+rvclamp vclamp_src vclamp 1k
+cvclamp vclamp 0 10p
+
+* switch levels: mode 1 is reset, mode 0 integration with the clamp open
+vrst rst 0 {mode*vdd}
+vrstb rst_b 0 {(1-mode)*vdd}
+vclamp clamp 0 {mode*vdd}
+vclampb clamp_b 0 {(1-mode)*vdd}
+vsample sample 0 {vdd}
+vsampleb sample_b 0 0
+vt4 trim4 0 {b4*vdd}
+vt3 trim3 0 {b3*vdd}
+vt2 trim2 0 {b2*vdd}
+vt1 trim1 0 {b1*vdd}
+vt0 trim0 0 {b0*vdd}
+vtb4 trim_b4 0 {(1-b4)*vdd}
+vtb3 trim_b3 0 {(1-b3)*vdd}
+vtb2 trim_b2 0 {(1-b2)*vdd}
+vtb1 trim_b1 0 {(1-b1)*vdd}
+vtb0 trim_b0 0 {(1-b0)*vdd}
+
+* CTIA with its photodiode, CDS and column buffer as loads
+xcore inn vcm octa rst rst_b trim4 trim3 trim2 trim1 trim0
++ trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vbp vbn vdd 0 ota ctia_core
+cpd inn vdd 0.5p
+xcds octa vclamp clamp clamp_b sample sample_b x hold vdd 0 cds
+xbuf hold out vbp vbc vdd 0 colbuf
+ccol out 0 1p
+
+* Hold the integrating loop and the open clamp at their levels with noiseless bench
+* resistors, far below the loop's band.
+rdc octa inn 100g noisy=0
+rx x vclamp 10g noisy=0
+
+* A loop closed only by 100 GOhm needs more Newton iterations than the default at the
+* slow corners; without them ngspice falls back to a transient point that is not DC.
+.nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
+.option itl1=5000
+
+* Tian probe: series voltage and shunt current injection at the break
+vi ota octa dc 0 ac {vi}
+ii 0 octa dc 0 ac {ii}
+
+* The analyses are added by benches/loop.tcl, one pair of AC runs for each mode and code.

@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# CTIA loop bench
+
+source [file join [file dirname [file normalize [info script]]] meas table.tcl]
+
+set here [file dirname [file normalize [info script]]]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        meas::fail "$name is not set; run this bench through signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# Split the OTA output from the feedback network
+set split [file join $folder cells_split.spice]
+if {[catch {exec tclsh [file join $here meas split_node.tcl] --cell ctia_core --node out --new ota \
+        --devices XM6,XM7,XCC $env(SIGNOFF_NETLIST) $split 2>@ stderr} message]} {
+    meas::fail "split failed: $message"
+}
+
+# Write the deck: reset and integration, at codes 0 and 31
+set runs {
+    reset_0  1 0
+    reset_31 1 31
+    int_0    0 0
+    int_31   0 31
+}
+set channel [open [file join $here loop.sp] r]
+set body [read $channel]
+close $channel
+set title [lindex [split $body \n] 0]
+set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+foreach {run mode code} $runs {
+    append control "alterparam mode=$mode\nalterparam code=$code\nalterparam vi=1\nalterparam ii=0\nreset\n"
+    append control "op\nlet out_op_v = v(octa)\nprint out_op_v\necho \"run $run out_op_v\"\n"
+    append control "ac dec 20 10 1g\nlet tv = -v(ota)/v(octa)\nset voltage_run = \$curplot\n"
+    append control "alterparam vi=0\nalterparam ii=1\nreset\nac dec 20 10 1g\n"
+    append control "let forward = i(vi)\nlet ti = -forward/(forward + 1)\n"
+    append control "let t = ({\$voltage_run}.tv*ti - 1)/({\$voltage_run}.tv + ti + 2)\n"
+    append control "wrdata loop_$run.txt t\n"
+}
+append control ".endc\n"
+set deck [file join $folder loop.sp]
+set channel [open $deck w]
+puts $channel "$title\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$split\"\n[join [lrange [split $body \n] 1 end] \n]\n$control.end"
+close $channel
+
+# Run ngspice in the run folder
+meas::note "simulating reset and integration at codes 0 and 31"
+set log [file join $folder loop.log]
+cd $folder
+if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
+    meas::fail "ngspice failed: $message; see $log"
+}
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text found]} {
+    meas::fail "ngspice: $found; see $log"
+}
+if {[string first "Transient op started" $text] >= 0} {
+    meas::fail "an operating point fell back to a transient one, which is no DC point here; see $log"
+}
+
+# Check each operating point, then the phase margins
+set levels [regexp -all -inline -line {^out_op_v = (\S+)} $text]
+if {[llength $levels] != 2 * [llength $runs] / 3} {
+    meas::fail "expected [expr {[llength $runs] / 3}] operating points in $log"
+}
+foreach {line level} $levels {run mode code} $runs {
+    set level [meas::number $level]
+    if {$level eq "" || abs($level - 1.8) > 0.2} {
+        meas::fail "$run: out sits at $level V, more than 0.2 V from VCM = 1.8 V"
+    }
+    meas::report out_op_v $level
+    set figure [expr {$mode ? "pm_reset_deg" : "pm_int_deg"}]
+    set result [exec tclsh [file join $here meas phase_margin.tcl] --name $figure [file join $folder loop_$run.txt] 2>@ stderr]
+    puts $result
+}

@@ -1,0 +1,28 @@
+BETSI supply power during integration
+
+.param vdd=3.3 vlogic=1.2 cf_skew=0
+.param vref=0.311
+.include include/fixture.spice
+.include include/logic.spice
+.include ../top/betsi_channel.spice
+
+xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
++ rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
++ trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
+cskew inn xchan.octa {cf_skew*0.01*74.6f}
+
+* enable, calibrate in the dark, then integrate 1 nA for 100 cycles
+ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
+vint integrate_src 0 pwl(0 0 125.5u 0 125.502u {vlogic} 225.5u {vlogic} 225.502u 0)
+ilight vdd inn pwl(0 0 118u 0 120u 1n)
+
+.tran 20n 230u
+
+* Power of both supplies. The logic runs in d_cosim and draws no supply current here,
+* so its share (under 1 uW at typical) is not in the figure.
+.meas tran i_vdd avg i(vvdd) from=130u to=220u
+.meas tran i_vlogic avg i(vvlogic) from=130u to=220u
+.meas tran power_uw param='-(i_vdd*vdd + i_vlogic*vlogic)*1e6'
+.meas tran power_vdd_uw param='-i_vdd*vdd*1e6'
+.meas tran power_vlogic_uw param='-i_vlogic*vlogic*1e6'
+.end
