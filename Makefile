@@ -7,7 +7,7 @@ CF_SKEW  ?= 0
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test-rtl typical cal test clean
+.PHONY: all netlists rtl test-rtl test-meas typical cal test clean
 
 all: netlists rtl
 
@@ -37,6 +37,29 @@ build/ctrl/betsi_ctrl_tb.vvp: tests/logic/betsi_ctrl_tb.sv rtl/betsi_ctrl.sv | b
 
 build/ctrl:
 	mkdir -p $@
+
+# measurement scripts against known signals
+test-meas:
+	tclsh tests/run_tests.tcl
+
+# whole channel at typical: calibration, then the signal and dark integrations
+typical: netlists rtl
+	signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 --samples 0
+
+# calibration with the fixed feedback capacitor off by CF_SKEW percent
+cal: netlists rtl
+	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0
+
+# everything from source, the own tests, then sign-off on every configuration
+test: netlists rtl
+	tclsh tests/run_tests.tcl
+	$(MAKE) --no-print-directory test-rtl
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf build spec

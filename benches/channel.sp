@@ -1,7 +1,6 @@
 BETSI channel: enable, calibration, signal and dark integrations
 
 .param vdd=3.3 vlogic=1.2 cf_skew=0
-.param vref=0.311
 .include include/fixture.spice
 .include include/logic.spice
 .include ../top/betsi_channel.spice
@@ -25,7 +24,9 @@ bbg vdd inn i={ibg}*((time>=115u && time<125u) ? 1 : (time>=125u && time<265u) ?
 + : (time>=265u && time<275u) ? 1 : (time>=275u) ? exp(-(time-275u)/{taubg}) : 0)
 ilight vdd inn pwl(0 50p 112u 50p 113u 0 146u 0 148u {isig} 266u {isig} 268u 0)
 
-.tran 20n 415u
+* Start from zero, with EN low, rather than from an operating point of a channel whose
+* bias is off and whose summing node floats.
+.tran 20n 415u uic
 
 * calibration
 .meas tran t_en when v(en)='vlogic/2' rise=1

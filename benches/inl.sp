@@ -1,7 +1,6 @@
 BETSI integral nonlinearity from held outputs
 
 .param vdd=3.3 vlogic=1.2 cf_skew=0 code=12
-.param vref=0.311
 .include include/fixture.spice
 .include include/sequencer.spice
 .include ../top/betsi_channel.spice
@@ -16,7 +15,7 @@ cskew inn xchan.octa {cf_skew*0.01*74.6f}
 .param tint=100u period=115u s=10u e=2n
 vrst rst_src 0 pwl(0 {vlogic} {s} {vlogic} {s+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {vlogic} {period} {vlogic}) r=0
 vclamp clamp_src 0 pwl(0 {vlogic} {s+1u} {vlogic} {s+1u+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {vlogic} {period} {vlogic}) r=0
-vsample sample_src 0 pwl(0 0 {s} 0 {s+e} {vlogic} {s+tint+1u} {vlogic} {s+tint+1u+e} 0 {period} 0) r=0
+vsample sample_src 0 pwl(0 {vlogic} {s+tint+1u} {vlogic} {s+tint+1u+e} 0 {period-e} 0 {period} {vlogic}) r=0
 
 * photocurrent steps of 1.42 nA / 7, changed while the channel is in reset
 .param step=0.2029n

@@ -48,10 +48,11 @@ ccol out 0 1p
 rdc octa inn 100g noisy=0
 rx x vclamp 10g noisy=0
 
-* A loop closed only by 100 GOhm needs more Newton iterations than the default at the
-* slow corners; without them ngspice falls back to a transient point that is not DC.
+* A loop closed only by 100 GOhm needs more Newton iterations and a smaller gmin than the
+* defaults at the slow corners; without them ngspice falls back to a transient point,
+* which is no DC point for a 10 ms time constant.
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
-.option itl1=5000
+.option itl1=5000 gmin=1e-15
 
 * Tian probe: series voltage and shunt current injection at the break
 vi ota octa dc 0 ac {vi}

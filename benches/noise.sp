@@ -46,8 +46,10 @@ ccol out 0 1p
 * resistors, far below the CDS band.
 rdc octa inn 100g noisy=0
 rx x vclamp 10g noisy=0
+
+* Help the operating point of a loop closed by 100 GOhm at the slow corners.
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
-.option itl1=5000
+.option itl1=5000 gmin=1e-15
 
 .control
 set wr_singlescale

@@ -1,7 +1,6 @@
 BETSI supply power during integration
 
 .param vdd=3.3 vlogic=1.2 cf_skew=0
-.param vref=0.311
 .include include/fixture.spice
 .include include/logic.spice
 .include ../top/betsi_channel.spice
@@ -16,7 +15,9 @@ ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
 vint integrate_src 0 pwl(0 0 125.5u 0 125.502u {vlogic} 225.5u {vlogic} 225.502u 0)
 ilight vdd inn pwl(0 0 118u 0 120u 1n)
 
-.tran 20n 230u
+* Start from zero, with EN low, rather than from an operating point of a channel whose
+* bias is off and whose summing node floats.
+.tran 20n 230u uic
 
 * Power of both supplies. The logic runs in d_cosim and draws no supply current here,
 * so its share (under 1 uW at typical) is not in the figure.

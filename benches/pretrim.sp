@@ -1,7 +1,6 @@
 BETSI gain before trim, at the nominal code 12
 
 .param vdd=3.3 vlogic=1.2 cf_skew=0 code=12
-.param vref=0.311
 .include include/fixture.spice
 .include include/sequencer.spice
 .include ../top/betsi_channel.spice
@@ -21,10 +20,11 @@ vclamp clamp_src 0 pwl(0 {vlogic} {s1+1u} {vlogic} {s1+1u+e} 0 {s1+tint+2u} 0 {s
 vsample sample_src 0 pwl(0 {vlogic} {s1+tint+1u} {vlogic} {s1+tint+1u+e} 0
 + {s2} 0 {s2+e} {vlogic} {s2+tint+1u} {vlogic} {s2+tint+1u+e} 0)
 
-* light: excitation ending 30 us before each window, decaying background, 1 nA of signal
+* light: excitation ending about 30 us before each window, decaying background, 1 nA of
+* signal in the first window only
 .param ibg=10n taubg=2u isig=1n
-bbg vdd inn i={ibg}*((time>=5u && time<15u) ? 1 : (time>=15u && time<145u) ? exp(-(time-15u)/{taubg})
-+ : (time>=145u && time<155u) ? 1 : (time>=155u) ? exp(-(time-155u)/{taubg}) : 0)
+bbg vdd inn i={ibg}*((time>=5u && time<15u) ? 1 : (time>=15u && time<148u) ? exp(-(time-15u)/{taubg})
++ : (time>=148u && time<158u) ? 1 : (time>=158u) ? exp(-(time-158u)/{taubg}) : 0)
 ilight vdd inn pwl(0 0 36u 0 38u {isig} 156u {isig} 158u 0)
 
 .tran 20n 295u

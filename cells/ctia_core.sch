@@ -25,31 +25,31 @@ C {iopin.sym} -400 720 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -400 760 0 0 {name=p19 lab=vss}
 T {BETSI CTIA core} -100 -300 0 0 0.6 0.6 {}
 T {Two-stage Miller OTA, trimmed MIM feedback and reset switch. vbn is not used by this OTA.} -100 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT w=2u l=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT w=2u l=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {tail, 2 uA from two unit sources} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M1 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, 4 uA from four unit sources: gm1 over Cc sets the settling after the calibration charge} 40 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 0 0 0 {name=M1 w=24u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {pair near weak inversion keeps VSG low, so the tail keeps headroom at VCM = 1.8 V and 3.0 V} 400 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M2 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M2 w=24u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {pair, non-inverting side} 760 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M3 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 0 0 0 {name=M3 w=2u l=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {mirror load, long for gain} 1120 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M4 w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load, long for gain, 1 uA per unit} 1120 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=M4 w=2u l=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -60,21 +60,21 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {second stage, five times M4 at 5 uA, so n1 sits at the mirror's VGS} 1840 40 0 0 0.15 0.15 {}
+T {second stage, 5 uA at the same density as M4, so n1 sits at the mirror VGS} 1840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M7 w=2u l=4u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {second-stage load, 5 uA} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=CC w=20u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=CC w=30u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 360 170 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 230 0 1 {name=l30 sig_type=std_logic lab=nz}
-T {Miller cap 1.2 pF: sets GBW near 2 MHz into the 2.5 pF reset load} 400 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 720 200 0 0 {name=RZ w=0.5e-6 l=25e-6 m=1 b=0 body=vss model=rhigh spiceprefix=X}
+T {Miller cap 2 pF: GBW near 0.9 MHz into the 2.9 pF reset load, low enough to keep the OTA noise through the CDS near 0.6 mV} 400 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 720 200 0 0 {name=RZ w=0.5e-6 l=15e-6 m=1 b=0 body=vss model=rhigh spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l31 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 720 230 0 1 {name=l32 sig_type=std_logic lab=n1}
-T {nulling resistor, about 74 kOhm: zero cancels the output pole} 760 240 0 0 0.15 0.15 {}
+T {nulling resistor, about 44 kOhm: its zero sits near the output pole} 760 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 200 0 0 {name=CF w=1.14e-6 l=1.14e-6 m=35 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1080 170 0 1 {name=l33 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1080 230 0 1 {name=l34 sig_type=std_logic lab=out}

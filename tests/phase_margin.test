@@ -54,6 +54,11 @@ test pm-2.4 {phase past -180 degrees is unwrapped} -body {
         [list pm -20 0.01 pm_crossover_hz [expr {10 ** 3.05}] 0.1%]
 } -result {}
 
+test pm-2.6 {a phase above zero at the crossing reads as a margin below zero} -body {
+    expect_figures [run phase_margin.tcl --name pm [input pm_positive.txt]] \
+        [list pm -20 0.01 pm_crossover_hz [expr {10 ** 3.05}] 0.1%]
+} -result {}
+
 test pm-3.1 {loop gain below 1 at the lowest frequency fails} -body {
     expect_failure [run phase_margin.tcl --name pm [input pm_below_unity.txt]]
 } -result {}

@@ -17,6 +17,11 @@ iiref iref 0 40n
 riref_out iref 0 1t
 ciref iref 0 1p
 
+* VREF = VCLAMP - 1.2 V / g_sf + half a trim step - the sample pedestal at the compare,
+* with g_sf = 0.999, a half step of 12.8 mV and a pedestal of 19 mV at tt: one value at
+* every corner.
+.param vref=0.293
+
 * reference voltages from buffered sources
 vvcm vcm_src 0 1.8
 rvcm vcm_src vcm 1k

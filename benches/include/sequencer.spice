@@ -1,10 +1,10 @@
 * BETSI bench sequencer for a fixed trim code
 
 * Drives the 1.2 V control inputs through kit buffers, as the logic would after
-* calibration: bias on, comparator off, trim held at {code}.
+* calibration: bias on from the start, comparator off, trim held at {code}.
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-vbias_en bias_en_src 0 pwl(0 0 2u 0 2.002u {vlogic})
+vbias_en bias_en_src 0 {vlogic}
 vcmp_en cmp_en_src 0 0
 vstrobe strobe_src 0 0
 vcal_on cal_on_src 0 0

@@ -53,7 +53,10 @@ foreach point [lrange $points 1 end] {
     if {($gain1 >= 0) != ($gain2 >= 0)} {
         set fraction [expr {$gain1 / ($gain1 - $gain2)}]
         set crossover [expr {10 ** ($log_f1 + $fraction * ($log_f2 - $log_f1))}]
-        set margin [expr {180.0 + $phase1 + $fraction * ($phase2 - $phase1)}]
+        # Take the phase into (-360, 0], so a loop whose phase has risen past zero (positive
+        # feedback) reads as a margin below zero, not above 180 degrees.
+        set phase [expr {$phase1 + $fraction * ($phase2 - $phase1)}]
+        set margin [expr {180.0 + $phase - 360.0 * ceil($phase / 360.0)}]
         meas::note [format "unity gain at %.6g Hz, phase margin %.3f deg" $crossover $margin]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin

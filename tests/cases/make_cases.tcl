@@ -157,4 +157,10 @@ proc unstable_phase {frequency} {
 }
 write_case pm_unstable.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain unstable_phase]
 
+# Positive feedback, phase rising from 0 to +160 degrees at the crossing at 10^3.05 Hz
+proc rising_phase {frequency} {
+    piecewise [expr {log10($frequency)}] {{0 0} {2 160} {6 160}}
+}
+write_case pm_positive.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain rising_phase]
+
 write_text pm_short_row.txt " frequency       t               t\n 1.00000000e+00  1.00000000e+04 -1.00000000e+02\n 1.00000000e+01  9.90000000e+03\n 1.00000000e+02  5.00000000e+03 -5.00000000e+03\n"

@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was designed, with its cause and its fix. The
+figures come from the schematic runs named in each note, at the typical corner unless stated.
+
+Calibration code too high from the bench reference
+--------------------------------------------------
+
+The first ``channel`` run ended at code 17 with the gain 8.3 % low. The calibration step at
+code 16 was 1.19 V where 120 fC on 108.7 fF gives 1.10 V. The bench modelled the source
+impedance of IREF as 1 GOhm from ``iref`` to ground, and the PMOS diode holds that node at
+2.3 V, so the resistor drew 2.3 nA on top of the 40 nA. The reference sink now has 1 TOhm
+(2 pA) and the bias source 1 GOhm. ``cal_isrc_block`` gives 40.005 nA into 1.8 V.
+
+Sample pedestal of 60 to 100 mV
+-------------------------------
+
+The same run showed ``hold`` 60 mV below ``x`` after the sample switch opened. The switch was a
+1 um transmission gate with half-size dummies on 20 fF. The level shifter drives ``sample`` and
+``sample_b`` within a nanosecond of each other, so each dummy turns on while the switch still
+conducts and draws most of its charge from ``x``; the dummies changed the pedestal by a few mV
+only. A dummy driven by a local inverter over-compensated by up to 27 mV at ff and made the
+pedestal depend on the level. The fix is a minimum NMOS switch (0.3 x 0.45 um) alone on 40 fF,
+with the clamp cap raised to 2.4 pF to keep the CDS gain at 0.98. The pedestal is then 15 to
+19 mV over the swing at tt, and VREF carries its value at the compare level.
+
+Bus pins in the xschem netlists
+-------------------------------
+
+``trim[4:0]`` as one xschem pin is netlisted as ``trim[4],trim[3],...``. ngspice does not
+split these names at the commas on a ``.subckt`` line, so every later port shifted by one and
+``vss`` of the core became an internal node; the whole OTA sat at 1.8 V with no current. The
+trim and trim_b bits are now separate pins (``trim4`` to ``trim0``).
+
+Operating point of the integrating loop
+---------------------------------------
+
+The ``loop`` and ``noise`` decks close the integrating CTIA with 100 GOhm only. At ss_cold and
+ss_hot, gmin and source stepping failed and ngspice fell back to a transient operating point,
+which is not a DC point for a 10 ms time constant: the output sat at 7 mV and the bench failed
+on out_op_v. A nodeset at the intended levels did not help; ``itl1=5000`` did. The ``loop``
+bench now also fails when any operating point falls back to a transient one.
+
+Unknown clock in d_cosim
+------------------------
+
+With ``adc_bridge in_low=0.4 in_high=0.8`` the clock passed through the unknown state on each
+rising edge, and Icarus counted 0 to x and x to 1 as two edges, so calibration ended after 89
+cycles. The cosimulation wrapper treats an unknown clock as low, and the bench's bridge has one
+threshold at VLOGIC / 2.
+
+Noise of ``hold`` under-read at OUT
+-----------------------------------
+
+The first ``noise`` deck took the track-mode noise at OUT and found 0.11 mV, where kT/C on
+20 fF is 0.45 mV. The buffer's bandwidth into the column line filtered the switch noise that
+the sample switch freezes on ``hold``. The deck now takes the track-mode noise at ``hold``
+times the buffer's DC gain and adds the buffer's own noise at OUT.
+
+Excitation pulse inside an integration
+--------------------------------------
+
+``pretrim`` first read 4.5 % high at code 12 against -0.6 % in ``channel`` at the same code.
+Its second excitation pulse started 1 us before the first window closed and added 10 fC. The
+pulse now starts after the sample switch opens.
+
+OTA noise against calibration settling
+--------------------------------------
+
+With a 1.2 pF Miller cap the CDS-weighted OTA noise was 0.76 mV (``noise`` at tt), too close to
+the 1 mV limit at 85 C. A 2 pF cap cut it to 0.62 mV but slowed the integrating loop to a
+110 kHz crossover, and the calibration codes fell by one. The input pair was widened from 8 to
+24 um, so the crossover in integration is 145 to 273 kHz at 2 pF and the noise 0.59 mV.

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it at the worst corners and reported faults that they could
+show. A second reading of the plan, also without simulation, added the cases C1 to C5. The table
+keeps each fault, its severity, the fix, and the test or run that covers it now. A fault whose
+test belongs to a part that is not built yet says so; such parts are on the pending list
+(``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - IREF pushed into the PMOS diode of ``cal_isrc`` forward-biases its drain; the mirror
+       gives nothing and every search step clears its bit.
+     - fatal
+     - The bench draws 40 nA from ``iref`` to ground through a high-impedance sink.
+     - ``cal_isrc_block`` (40 nA within 1 % at VCM, from 1.5 to 2.1 V); ``channel`` code between
+       1 and 30.
+   * - R2
+     - T_int was the high time of INTEGRATE, with unequal latency at its two ends, so a 100 us
+       integration lasted 98 to 99 us.
+     - serious
+     - Clamp and sample each open one edge after the edge that sees INTEGRATE change; the
+       benches divide by the clamp-to-sample interval measured on the switch waveforms.
+     - ``make test-rtl`` (T_int of 1, 2, 3, 5 and 100 cycles); ``channel`` prints t_int_us.
+   * - R3
+     - One settle cycle left 0.5 to 1.2 % of the calibration step unsettled at the compare.
+     - serious
+     - Three settle cycles and a separate sample cycle; 15 cycles a step.
+     - ``channel`` at every corner. The model's per-corner comparison is not built yet.
+   * - R4
+     - The sample switch stayed closed during the search, so its pedestal was never trimmed.
+     - serious
+     - The sample switch opens before each strobe and the comparator judges the held value.
+       The switch is a minimum NMOS on 40 fF, so its pedestal is about 20 mV and nearly
+       constant; VREF carries its value at the compare level.
+     - ``cds_block`` (pedestal at three levels); ``pretrim`` against ``channel``.
+   * - R5
+     - A 10 x 10 um mirror pair at 40 nA is in weak inversion; its 1.5 % sigma fails the frame
+       and mismatch rows.
+     - serious
+     - Thirteen 4 x 10 um devices in series per side (520 um2, gm/I near 6), a self-biased
+       cascode inside the cell, and IREF flowing whenever VDD is up.
+     - ``gain_error_mismatch`` (8 seeded samples at tt); ``cal_isrc_block`` at ss_cold. The
+       ``frame`` row comes with the model.
+   * - R6
+     - The integration-mode ``loop`` and ``noise`` benches had no DC path from ``out`` to
+       ``inn``, so the OTA sat saturated.
+     - serious
+     - A noiseless 100 GOhm bench resistor from the CTIA output to ``inn`` in those two decks;
+       each fails when the output sits more than 0.2 V from VCM, or when the operating point
+       falls back to a transient one.
+     - ``loop`` and ``noise`` print out_op_v; the planted compensation fault fails ``loop``.
+   * - R7
+     - VREF was moved by 12 mV without a sign, and the rounding and comparator errors summed
+       past 3 %.
+     - serious
+     - VREF = VCLAMP - 1.2 V / g_sf + 12 mV, less the sample pedestal at the compare level.
+     - ``gain_error`` at every corner and skew; ``gain_error_mismatch`` at tt.
+   * - R8
+     - With 36 fixed units the target at cap wcs and +15 % sat 0.26 of a step above code 0.
+     - minor
+     - 35 fixed units (74.6 fF); code 12 gives 100.2 fF.
+     - ``channel`` code at the slow corners with cf_skew = +15. The extraction of the drawn core
+       is not built yet.
+   * - R9
+     - A 1.4 V swing at OUT needs the CTIA output down to 0.23 V from VCM = 1.7 V.
+     - minor
+     - VCM = 1.8 V.
+     - ``inl`` at ss_cold.
+   * - R10
+     - The replica follower had no enable and stayed on in integration.
+     - minor
+     - A twelfth level shifter (``cmp_en``) enables it during the search only.
+     - ``power`` at tt.
+   * - C1
+     - The gain was taken at ``hold``, ahead of the follower whose gain is not trimmed, so a
+       low follower gain at ss_cold would pass at ``hold`` and fail at OUT.
+     - serious
+     - ``channel`` and ``pretrim`` take the gain at OUT, with its column load, as the
+       difference of the held signal and dark integrations. VREF is one fixed value at every
+       corner. The follower's body is tied to its source, so its gain is 0.999 at tt
+       (``colbuf_block``).
+     - ``channel`` and ``pretrim`` at every corner.
+   * - C2
+     - The wiring of 35 fixed units adds about 10 fF between ``inn`` and ``out`` outside the
+       MIMs, beyond the 0.5 fF allowed, so the trim range runs out at cap wcs and +15 %.
+     - serious
+     - Not built yet. The drawn core must take its wiring into the unit capacitance, and the
+       number of fixed units and VREF's half step must follow the extracted trim step.
+     - Pending with the drawn core and its extraction.
+   * - C3
+     - An INL bench with the sample switch closed misses the signal dependence of the pedestal.
+     - serious
+     - ``inl`` reads the held OUT of eight separate integrations across the 1.4 V swing, each
+       after the sample switch opens. The sample switch is an NMOS alone, so no PMOS starts to
+       conduct within the swing.
+     - ``inl`` at every corner.
+   * - C4
+     - Photocurrent during calibration adds to the 120 fC reference; 140 pA adds 0.8 % and a
+       1 nA background after excitation adds 6 %.
+     - serious
+     - Interface rule: excitation is off and the photodiode current is at most 50 pA from EN
+       until cal_done rises. ``channel`` calibrates with 50 pA on ``inn``, which trims the gain
+       0.3 % low; this is inside the systematic budget.
+     - ``channel`` at every corner.
+   * - C5
+     - The only configuration simulates the schematic core, so the rows for the extracted core
+       pass without it, and nothing holds the core to DRC and LVS.
+     - serious
+     - Not built yet. A configuration of kind analog for ``ctia_core`` with DRC, LVS and
+       extraction comes with the drawn core, and ``channel`` and ``noise`` then simulate its
+       extracted netlist.
+     - Pending: the rows gain_error and noise stay listed until they run on the extracted core.

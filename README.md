@@ -1,0 +1,142 @@
+# BETSI
+
+BETSI is a self-calibrating capacitive transimpedance (CTIA) readout channel for one pixel of a
+lens-free, time-gated fluorescence imager, on IHP SG13G2. It holds the photodiode's CTIA with a
+trimmed MIM feedback array, a clamp-and-sample CDS and a PMOS source-follower column buffer. At
+every enable it trims its own conversion gain to 10 mV per pA over a 1 ms integration: a
+mirrored 40 nA reference charge (120 fC) is integrated, the CDS output is compared with VREF by a
+StrongARM comparator, and a five-bit search in SystemVerilog sets the trim array. The analog
+blocks are sg13_hv MOS at 3.3 V and the logic is sg13g2_stdcell at 1.2 V.
+
+```
+ IREF ->[cal_isrc]--+                       VCLAMP                 VREF
+                    |   +--[trim 0..31]--+    |                      |
+ photodiode ---- inn+---+--[Cf 74.6 fF]--+  [clamp]                  |
+ (bench model)      |   +---[rst]--------+    |                      |
+          VCM --(+)[OTA]------------- octa --||-- x --[sample]-- hold --[colbuf]-- OUT --[comparator]-- cmp
+                                           Ccl            Csh                       (replica follower on VREF,
+ IBIAS ->[bias]-> OTA, colbuf, comparator                                            StrongARM, latch, shift to 1.2 V)
+ CLK, EN, INTEGRATE ->[betsi_ctrl, 1.2 V]-> lvlup x12 -> rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim[4:0]
+```
+
+This is the first cut: every block is on transistors as a schematic, and the core is not drawn
+yet. What is not built or not met stands in `signoff/pending`, which every test run prints.
+
+## Results
+
+Each figure is from the schematic (no layout is extracted yet), from the `signoff sim` run of
+the named bench at the typical corner (tt: 3.3 V, 1.2 V, 27 C). The figures at every corner are
+in the sign-off run's `spec/table.md`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+RESULTS_TABLE
+
+## Use
+
+You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Tcl) and the IHP
+SG13G2 PDK under `$PDK_ROOT`. You also need `signoff`, the sign-off command of this kind of
+machine: `make test` runs it on every configuration in `signoff/`, and only a run whose last
+line is `SIGNOFF PASS` is signed off. Until the pending list is empty the last line is
+`SIGNOFF OPEN`.
+
+```
+make typical      # build, then the whole channel at typical: calibration, then integrations
+make test         # build, the own tests, then signoff run on every configuration
+```
+
+`.ci/run` installs the Debian packages that these use and runs `make test`.
+
+| Target | What it does |
+|---|---|
+| `make typical` | the `channel` bench at tt with the fixed capacitor nominal; prints the code, cal_time_us and gain_error_pct |
+| `make cal CF_SKEW=-15` | the same with the fixed feedback capacitor off by CF_SKEW percent |
+| `make netlists` | netlists `cells/*.sch` with xschem into `build/cells/` |
+| `make rtl` | compiles the control logic for ngspice's d_cosim into `build/ctrl/` |
+| `make test-rtl` | the self-checking Icarus testbench of `betsi_ctrl` |
+| `make test-meas` | the Tcl tests of the measurement scripts |
+| `make test` | all of the above, then `signoff run` and the pending list |
+
+To run one bench at one corner while you work, use
+`signoff sim signoff/betsi.toml BENCH --corner tt`.
+
+## Interface
+
+| Port | Level | Function |
+|---|---|---|
+| `vdd`, `vss` | 3.0 to 3.6 V | analog supply |
+| `vlogic` | 1.08 to 1.32 V | logic supply of the level shifters and the comparator output |
+| `ibias` | 1 uA, pushed in | bias reference; every bias current is mirrored from it |
+| `iref` | 40 nA, drawn out | calibration reference; it must flow whenever VDD is up |
+| `vcm`, `vclamp`, `vref` | 1.8 V, 1.5 V, 0.293 V | summing-node level, CDS clamp level, comparator reference |
+| `inn` | | photodiode anode (p+ in an n-well at VDD) |
+| `out` | 0.8 to 2.2 V | column output, falling with charge |
+| `*_lv` | VLOGIC | control inputs from `betsi_ctrl`: rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim4 to trim0 |
+| `cmp` | VLOGIC | comparator decision, 1 when OUT is above the replica of VREF |
+
+VREF is one value at every corner: VCLAMP - 1.2 V / g_sf + half a trim step, less the sample
+pedestal at the compare level (g_sf = 0.999, half step 12.8 mV, pedestal 19 mV at tt).
+
+The photocurrent and the calibration current both flow into `inn`, so the CTIA output starts at
+VCM after reset and falls. The array controller must keep the excitation off and the photodiode
+current at or below 50 pA from EN until `cal_done` rises, because the photocurrent adds to the
+120 fC reference charge during the search; the `channel` bench calibrates at that limit.
+
+## Sequence
+
+`betsi_ctrl` runs at the 1 MHz bench clock. EN is synchronised by two flip-flops; its low level
+resets the logic at once.
+
+| Phase | Cycles | rst clamp sample cal_on strobe |
+|---|---|---|
+| bias start-up after EN | 32 | 1 1 1 0 0 |
+| each of five search steps: trial bit set, reset | 4 | 1 1 1 0 0 |
+| release reset | 1 | 0 1 1 0 0 |
+| release clamp | 1 | 0 0 1 0 0 |
+| calibration charge | 3 | 0 0 1 1 0 |
+| settle | 3 | 0 0 1 0 0 |
+| open the sample switch | 1 | 0 0 0 0 0 |
+| compare | 1 | 0 0 0 0 1 |
+| keep or clear the bit | 1 | 0 0 0 0 0 |
+
+The trim bits change only while reset is closed. Calibration ends 107 cycles after the
+synchronised EN. An integration then follows INTEGRATE: reset is released on the first edge
+that sees it high and the clamp opens one edge later; the sample switch opens one edge after the
+first edge that sees it low, and reset and clamp close one edge after that. T_int is therefore
+exactly the number of cycles that INTEGRATE was seen high. INTEGRATE must stay low for at least
+six cycles between integrations to give the integrator the same four-cycle reset as the search.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/*.sch` | leaf cells: `ctia_core`, `cds`, `colbuf`, `cal_isrc`, `comparator`, `lvlup`, `bias` |
+| `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads |
+| `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
+| `benches/` | the transistor benches, their fixture, and `blocks/` for each leaf cell |
+| `benches/meas/` | measurement scripts in Tcl |
+| `signoff/` | the locked limits, the configuration, and the pending list |
+| `tests/` | Tcl tests of the measurements, the logic testbench, and the planted faults |
+| `doc/` | the design review table and the design notes |
+
+## Verification
+
+`signoff run signoff/betsi.toml` runs every bench at the five corners of the limits file (tt,
+ss_cold, ss_hot, ff_cold, ff_hot), the `channel` bench also with the fixed capacitor skewed by
+-15 and +15 % and in eight seeded mismatch samples at tt, and the planted faults. The noise
+figure is an estimate from .noise, because ngspice has no periodic noise analysis: the CTIA's
+output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
+the track-mode noise of `hold` is added. The logic in `channel` and `power` runs in Icarus
+through d_cosim, so the power figure does not hold the logic's supply current.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `channel` | enable, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us |
+| `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
+| `power` | calibration, then one integration; both supplies, the bias reference included | power_uw |
+| `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
+| `noise` | .noise in integration and in track mode | noise_mv, out_op_v |
+| `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31 | pm_reset_deg, pm_int_deg, out_op_v |
+
+The planted fault `tests/faults/miller_on_diode_node.patch` returns the OTA's Miller branch to
+the wrong node of the first stage; `loop` must then fail its phase margin row.
