@@ -72,3 +72,14 @@ With a 1.2 pF Miller cap the CDS-weighted OTA noise was 0.76 mV (``noise`` at tt
 the 1 mV limit at 85 C. A 2 pF cap cut it to 0.62 mV but slowed the integrating loop to a
 110 kHz crossover, and the calibration codes fell by one. The input pair was widened from 8 to
 24 um, so the crossover in integration is 145 to 273 kHz at 2 pF and the noise 0.59 mV.
+
+Comparator offset in the channel
+--------------------------------
+
+The comparator read within 2 mV in its block bench, yet in ``channel`` it kept a trial bit with
+OUT 33 mV above the replica output, and the calibrated gain came out 2.6 to 3.6 % low. The
+StrongARM's input pair is 80 um wide, and its kickback at each strobe lands on OUT, which carries
+the 1 pF column line, and on the replica output, which carried nothing. The two inputs then
+moved apart during the slow evaluation. A 1 pF MIM on the replica output, a copy of the column
+load, makes the two inputs alike again; the block bench now loads OUT with the column line and
+strobes once a microsecond, as the channel does.
