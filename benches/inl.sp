@@ -17,23 +17,32 @@ vrst rst_src 0 pwl(0 {vlogic} {s} {vlogic} {s+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {
 vclamp clamp_src 0 pwl(0 {vlogic} {s+1u} {vlogic} {s+1u+e} 0 {s+tint+2u} 0 {s+tint+2u+e} {vlogic} {period} {vlogic}) r=0
 vsample sample_src 0 pwl(0 {vlogic} {s+tint+1u} {vlogic} {s+tint+1u+e} 0 {period-e} 0 {period} {vlogic}) r=0
 
-* photocurrent steps of 1.42 nA / 7, changed while the channel is in reset
+* photocurrent steps, changed while the channel is in reset; the step is set below
 .param step=0.2029n
 ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+e} {2*step}
 + {3*period} {2*step} {3*period+e} {3*step} {4*period} {3*step} {4*period+e} {4*step}
 + {5*period} {4*step} {5*period+e} {5*step} {6*period} {5*step} {6*period+e} {6*step}
 + {7*period} {6*step} {7*period+e} {7*step})
 
-.tran 20n 922u
-
 .control
-run
+* Probe the gain at this corner with two integrations, 0 and one step, then set the step
+* so that seven steps span 1.42 V at OUT whatever the corner's capacitors.
+tran 20n 230u
+meas tran probe_dark find v(out) at=113u
+meas tran probe_step find v(out) at=228u
+let volts_per_step = probe_dark - probe_step
+let step_now = 0.2029e-9*1.42/(7*volts_per_step)
+alterparam step=$&step_now
+reset
+
+* Run the eight integrations and read each held OUT after the sample switch opens
+tran 20n 922u
 echo "charge_c out_v" > inl_points.txt
 let k = 0
 while k < 8
   let t_read = k*115e-6 + 113e-6
   meas tran held find v(out) at=$&t_read
-  let charge = k*0.2029e-9*100e-6
+  let charge = k*step_now*100e-6
   echo "$&charge $&held" >> inl_points.txt
   let k = k + 1
 end

@@ -71,10 +71,10 @@ C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=CC w=30u l=44u m=1 model=cap_cmim s
 C {lab_pin.sym} 360 170 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 230 0 1 {name=l30 sig_type=std_logic lab=nz}
 T {Miller cap 2 pF: GBW near 0.9 MHz into the 2.9 pF reset load, low enough to keep the OTA noise through the CDS near 0.6 mV} 400 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 720 200 0 0 {name=RZ w=0.5e-6 l=15e-6 m=1 b=0 body=vss model=rhigh spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 720 200 0 0 {name=RZ w=0.5e-6 l=22e-6 m=1 b=0 body=vss model=rhigh spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l31 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 720 230 0 1 {name=l32 sig_type=std_logic lab=n1}
-T {nulling resistor, about 44 kOhm: its zero sits near the output pole} 760 240 0 0 0.15 0.15 {}
+T {nulling resistor, about 65 kOhm: its zero below the output pole buys phase margin in reset at ff_hot; more adds its own noise through Cc} 760 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 200 0 0 {name=CF w=1.14e-6 l=1.14e-6 m=35 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1080 170 0 1 {name=l33 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1080 230 0 1 {name=l34 sig_type=std_logic lab=out}

@@ -70,8 +70,12 @@ OTA noise against calibration settling
 
 With a 1.2 pF Miller cap the CDS-weighted OTA noise was 0.76 mV (``noise`` at tt), too close to
 the 1 mV limit at 85 C. A 2 pF cap cut it to 0.62 mV but slowed the integrating loop to a
-110 kHz crossover, and the calibration codes fell by one. The input pair was widened from 8 to
-24 um, so the crossover in integration is 145 to 273 kHz at 2 pF and the noise 0.59 mV.
+110 kHz crossover. The calibration step was then still settling when the sample switch opened:
+``inn`` stood 39 mV off VCM at the end of the 3 us charge and 1.6 mV off at the sample, so the
+held step was about 1 % short and every search kept one code too few. The settling goes with
+gm1 / Cc and the noise with 1 / Cc, so the pair was widened from 8 to 24 um and the tail raised
+from 2 to 4 uA at 2 pF. The crossover in integration is now 235 to 446 kHz at tt and the
+OTA noise through the CDS 0.61 mV; the power rose by 6.6 uW.
 
 Comparator offset in the channel
 --------------------------------

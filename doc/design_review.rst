@@ -40,8 +40,9 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - The sample switch stayed closed during the search, so its pedestal was never trimmed.
      - serious
      - The sample switch opens before each strobe and the comparator judges the held value.
-       The switch is a minimum NMOS on 40 fF, so its pedestal is about 20 mV and nearly
-       constant; VREF carries its value at the compare level.
+       The switch is a minimum NMOS on 40 fF, so its pedestal is 15 to 26 mV over the swing
+       in ``cds_block`` and about 7 mV at the compare in ``channel``; VREF carries an
+       estimate of it.
      - ``cds_block`` (pedestal at three levels); ``pretrim`` against ``channel``.
    * - R5
      - A 10 x 10 um mirror pair at 40 nA is in weak inversion; its 1.5 % sigma fails the frame

@@ -18,8 +18,8 @@ riref_out iref 0 1t
 ciref iref 0 1p
 
 * VREF = VCLAMP - 1.2 V / g_sf + half a trim step - the sample pedestal at the compare,
-* with g_sf = 0.999, a half step of 12.8 mV and a pedestal of 19 mV at tt: one value at
-* every corner.
+* with g_sf = 0.999, a half step of 12.8 mV and a pedestal of 19 mV (cds_block at tt): one
+* value at every corner.
 .param vref=0.293
 
 * reference voltages from buffered sources

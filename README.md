@@ -75,7 +75,10 @@ To run one bench at one corner while you work, use
 | `cmp` | VLOGIC | comparator decision, 1 when OUT is above the replica of VREF |
 
 VREF is one value at every corner: VCLAMP - 1.2 V / g_sf + half a trim step, less the sample
-pedestal at the compare level (g_sf = 0.999, half step 12.8 mV, pedestal 19 mV at tt).
+pedestal at the compare level (g_sf = 0.999, half step 12.8 mV, pedestal 19 mV in `cds_block`
+at tt). In the channel the pedestal at the compare is nearer 7 mV and the calibrated gain at tt
+sits 0.7 to 1.9 % high (`channel` at tt), so VREF is about 15 mV above the centre of the
+rounding; centring it is the first step towards the stretch row.
 
 The photocurrent and the calibration current both flow into `inn`, so the CTIA output starts at
 VCM after reset and falls. The array controller must keep the excitation off and the photodiode
