@@ -32,7 +32,8 @@ meas tran probe_dark find v(out) at=113u
 meas tran probe_step find v(out) at=228u
 let volts_per_step = probe_dark - probe_step
 let step_now = 0.2029e-9*1.42/(7*volts_per_step)
-alterparam step=$&step_now
+set step_value = $&step_now
+alterparam step=$step_value
 reset
 
 * Run the eight integrations and read each held OUT after the sample switch opens
@@ -42,7 +43,7 @@ let k = 0
 while k < 8
   let t_read = k*115e-6 + 113e-6
   meas tran held find v(out) at=$&t_read
-  let charge = k*step_now*100e-6
+  let charge = k*$step_value*100e-6
   echo "$&charge $&held" >> inl_points.txt
   let k = k + 1
 end

@@ -87,3 +87,22 @@ the 1 pF column line, and on the replica output, which carried nothing. The two 
 moved apart during the slow evaluation. A 1 pF MIM on the replica output, a copy of the column
 load, makes the two inputs alike again; the block bench now loads OUT with the column line and
 strobes once a microsecond, as the channel does.
+
+Phase margin in reset at ff_hot
+-------------------------------
+
+The first full sign-off run found 52.8 deg in reset at ff_hot (64.8 deg at ff_cold), after the
+tail current had been doubled for settling. The nulling resistor was 44 kOhm, with its zero
+near the output pole at tt; at ff_hot the output pole falls and the crossover rises. The
+resistor was lengthened to about 65 kOhm (rhigh, 0.5 x 22 um), which gives 66.5 deg at ff_hot
+and 80 deg at ff_cold (``loop``). A longer one, 88 kOhm, gave 79 deg at ff_hot but raised the
+read noise at ss_hot from 0.75 to 0.98 mV, because the resistor's own noise reaches the output
+through the Miller cap.
+
+INL short of the swing at the slow corners
+------------------------------------------
+
+The ``inl`` bench held the code at 12 and stepped the photocurrent to 1.42 nA. With the slow
+corners' larger capacitors that spanned only 1.28 V, so the measurement refused to give a
+figure. The bench now probes the gain with two short integrations and sets the current step so
+that the eight points span 1.42 V at every corner.
