@@ -24,13 +24,28 @@ yet. What is not built or not met stands in `signoff/pending`, which every test 
 
 ## Results
 
-Each figure is from the schematic (no layout is extracted yet), from the `signoff sim` run of
-the named bench at the typical corner (tt: 3.3 V, 1.2 V, 27 C). The figures at every corner are
-in the sign-off run's `spec/table.md`.
+Every figure below comes from the schematic (no layout is extracted yet), from the run
+`signoff run signoff/betsi.toml` that `make test` makes, over the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot; the worst value is given with where it occurred. The run leaves the
+whole table in `build/signoff/betsi/spec/table.md`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-RESULTS_TABLE
+| Row | Worst | Where | Limit | Status |
+|---|---|---|---|---|
+| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 3.72 % | ff_hot, -15 | 3 % | missed at 3 of 15 points, pending |
+| Main function at typical (`channel`) | 1.32 % | tt, code 11 | 3 % | met |
+| Main function at every corner (`channel`, cf_skew 0) | 1.32 % | tt | 3 % | met |
+| Gain error under mismatch (`channel`, 8 seeds) | 2.91 % | tt, sample 7 | 3 % | met |
+| Calibration time (`channel`) | 108 us | every corner | 200 us | met |
+| Power, both supplies (`power`) | 51.0 uW | tt | 60 uW | met |
+| Gain error before trim, code 12 (`pretrim`) | 25.7 % | ff_hot, -15 | reported | |
+| INL over 1.4 V (`inl`, eight held integrations) | 0.035 % | ff_cold | 0.5 % | met |
+| Read noise after CDS, estimate from .noise (`noise`) | 0.88 mV | ss_cold | 1 mV | met |
+| Phase margin in reset (`loop`) | 66.5 deg | ff_hot | 60 deg | met |
+| Phase margin in integration (`loop`) | 92.0 deg | ff_hot | 60 deg | met |
+
+At tt the search ends at codes 16, 11 and 6 for cf_skew -15, 0 and +15, with gain errors of
++1.9, +1.3 and +0.8 %. The stretch rows (1.5 % and 0.5 mV) are missed. The model, frame, logic
+and flow rows have no bench yet.
 
 ## Use
 
