@@ -32,7 +32,7 @@ set title [lindex [split $body \n] 0]
 set control ".control\nset wr_singlescale\nset wr_vecnames\n"
 foreach {run mode code} $runs {
     append control "alterparam mode=$mode\nalterparam code=$code\nalterparam vi=1\nalterparam ii=0\nreset\n"
-    append control "op\nlet out_op_v = v(octa)\nprint out_op_v\necho \"run $run out_op_v\"\n"
+    append control "op\nlet out_op_v = v(octa)\nprint out_op_v\n"
     append control "ac dec 20 10 1g\nlet tv = -v(ota)/v(octa)\nset voltage_run = \$curplot\n"
     append control "alterparam vi=0\nalterparam ii=1\nreset\nac dec 20 10 1g\n"
     append control "let forward = i(vi)\nlet ti = -forward/(forward + 1)\n"
