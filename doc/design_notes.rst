@@ -20,10 +20,11 @@ The same run showed ``hold`` 60 mV below ``x`` after the sample switch opened. T
 1 um transmission gate with half-size dummies on 20 fF. The level shifter drives ``sample`` and
 ``sample_b`` within a nanosecond of each other, so each dummy turns on while the switch still
 conducts and draws most of its charge from ``x``; the dummies changed the pedestal by a few mV
-only. A dummy driven by a local inverter over-compensated by up to 27 mV at ff and made the
-pedestal depend on the level. The fix is a minimum NMOS switch (0.3 x 0.45 um) alone on 40 fF,
-with the clamp cap raised to 2.4 pF to keep the CDS gain at 0.98. The pedestal is then 15 to
-19 mV over the swing at tt, and VREF carries its value at the compare level.
+only. In a standalone pedestal deck (CDS and two level shifters, not kept), a dummy driven by
+a local inverter over-compensated by up to 27 mV at ff and made the pedestal depend on the
+level. The fix is a minimum NMOS switch (0.3 x 0.45 um) alone on 40 fF, with the clamp cap
+raised to 2.4 pF to keep the CDS gain at 0.98. ``cds_block`` at tt then gives a pedestal of 15
+to 26 mV over the swing, and VREF carries an estimate of it at the compare level.
 
 Bus pins in the xschem netlists
 -------------------------------
@@ -70,18 +71,21 @@ OTA noise against calibration settling
 
 With a 1.2 pF Miller cap the CDS-weighted OTA noise was 0.76 mV (``noise`` at tt), too close to
 the 1 mV limit at 85 C. A 2 pF cap cut it to 0.62 mV but slowed the integrating loop to a
-110 kHz crossover. The calibration step was then still settling when the sample switch opened:
-``inn`` stood 39 mV off VCM at the end of the 3 us charge and 1.6 mV off at the sample, so the
-held step was about 1 % short and every search kept one code too few. The settling goes with
+110 kHz crossover (``loop`` at tt). The calibration step was then still settling when the
+sample switch opened: in a shortened copy of the ``channel`` deck at tt (calibration only, not
+kept), ``inn`` stood 39 mV off VCM at the end of the 3 us charge and 1.6 mV off at the sample,
+so the held step was about 1 % short and every search kept one code too few. The settling goes with
 gm1 / Cc and the noise with 1 / Cc, so the pair was widened from 8 to 24 um and the tail raised
-from 2 to 4 uA at 2 pF. The crossover in integration is now 235 to 446 kHz at tt and the
-OTA noise through the CDS 0.61 mV; the power rose by 6.6 uW.
+from 2 to 4 uA at 2 pF. The crossover in integration is then 235 to 446 kHz (``loop`` at tt)
+and the OTA noise through the CDS 0.61 mV (``noise`` at tt); ``power`` at tt rose from 44.2 to
+51.0 uW.
 
 Comparator offset in the channel
 --------------------------------
 
-The comparator read within 2 mV in its block bench, yet in ``channel`` it kept a trial bit with
-OUT 33 mV above the replica output, and the calibrated gain came out 2.6 to 3.6 % low. The
+The comparator read within 2 mV in its block bench, yet in a shortened copy of the ``channel``
+deck at tt (calibration only, not kept) it kept a trial bit with OUT 33 mV above the replica
+output, and ``channel`` at tt gave gain errors 2.6 to 3.6 % low. The
 StrongARM's input pair is 80 um wide, and its kickback at each strobe lands on OUT, which carries
 the 1 pF column line, and on the replica output, which carried nothing. The two inputs then
 moved apart during the slow evaluation. A 1 pF MIM on the replica output, a copy of the column
