@@ -99,4 +99,17 @@ test noise-2.8 {complex file fails} -body {
     expect_failure [run noise.tcl --tint 10e-6 --cds [input pm_two_pole_45.txt]]
 } -result {}
 
+test noise-2.9 {all-zero spectrum fails} -body {
+    list [expect_failure [run noise.tcl --tint 10e-6 --cds [input noise_zero.txt]]] \
+        [expect_failure [run noise.tcl --tint 10e-6 --cds [input noise_flat.txt] \
+            --plain [input noise_zero.txt]]]
+} -result {{} {}}
+
+test noise-2.10 {input-referred or unlabelled spectrum fails} -body {
+    list [expect_failure [run noise.tcl --tint 10e-6 --cds [input noise_input_referred.txt]]] \
+        [expect_failure [run noise.tcl --tint 10e-6 --cds [input noise_flat.txt] \
+            --plain [input noise_time_axis.txt]]] \
+        [expect_failure [run noise.tcl --tint 10e-6 --cds [input inl_no_header.txt]]]
+} -result {{} {} {}}
+
 cleanupTests

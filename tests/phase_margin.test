@@ -59,6 +59,19 @@ test pm-2.6 {a phase above zero at the crossing reads as a margin below zero} -b
         [list pm -20 0.01 pm_crossover_hz [expr {10 ** 3.05}] 0.1%]
 } -result {}
 
+test pm-2.7 {a phase past -360 degrees reads as a margin below -180} -body {
+    expect_figures [run phase_margin.tcl --name pm [input pm_past_360.txt]] \
+        [list pm -200 0.01 pm_crossover_hz [expr {10 ** 3.05}] 0.1%]
+} -result {}
+
+test pm-3.8 {loop gain with no imaginary part fails} -body {
+    expect_failure [run phase_margin.tcl --name pm [input pm_real_only.txt]]
+} -result {}
+
+test pm-3.9 {loop gain negative at the lowest frequency fails} -body {
+    expect_failure [run phase_margin.tcl --name pm [input pm_inverted.txt]]
+} -result {}
+
 test pm-3.1 {loop gain below 1 at the lowest frequency fails} -body {
     expect_failure [run phase_margin.tcl --name pm [input pm_below_unity.txt]]
 } -result {}

@@ -10,10 +10,21 @@ proc variance {path tint weighted} {
     global pi
     set rows [meas::read_table $path 2 2]
     meas::check_frequencies $path $rows
+
+    # Accept only an output noise density, as ngspice names it (V/rtHz)
+    set column [lindex $meas::header 1]
+    if {![string match onoise_* $column]} {
+        meas::fail "$path has '$column' as its density column, not an output noise density (onoise_*)"
+    }
+    set peak 0.0
     foreach row $rows {
         if {[lindex $row 1] < 0} {
             meas::fail "$path has a negative noise density at [lindex $row 0] Hz"
         }
+        set peak [expr {max($peak, [lindex $row 1])}]
+    }
+    if {$peak == 0} {
+        meas::fail "$path is zero at every frequency"
     }
 
     set total 0.0

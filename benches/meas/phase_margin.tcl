@@ -19,7 +19,12 @@ if {[lindex $rows 0 0] <= 0} {
     meas::fail "$path starts at 0 Hz, which has no logarithm"
 }
 
-# Convert to log magnitude and unwrapped phase
+# Refuse a loop gain with no imaginary part, whose phase says nothing
+if {![llength [lsearch -all -inline -not -real [lmap row $rows {lindex $row 2}] 0.0]]} {
+    meas::fail "$path has no imaginary part at any frequency"
+}
+
+# Convert to log magnitude and phase, tracked continuously from the lowest frequency
 set degrees [expr {180.0 / acos(-1.0)}]
 set points {}
 set previous ""
@@ -30,12 +35,11 @@ foreach row $rows {
         meas::fail "$path has zero loop gain at $frequency Hz"
     }
     set phase [expr {atan2($imaginary, $real) * $degrees}]
-    if {$previous eq ""} {
-        if {$phase <= -180.0} {
-            set phase [expr {$phase + 360.0}]
-        }
-    } else {
+    if {$previous ne ""} {
         set phase [expr {$phase + 360.0 * round(($previous - $phase) / 360.0)}]
+    } elseif {abs($phase) >= 90.0} {
+        meas::fail [format "%s starts at a phase of %.1f deg, which is no negative feedback loop" \
+            $path $phase]
     }
     set previous $phase
     lappend points [list [expr {log10($frequency)}] [expr {log10($magnitude)}] $phase]
@@ -53,10 +57,15 @@ foreach point [lrange $points 1 end] {
     if {($gain1 >= 0) != ($gain2 >= 0)} {
         set fraction [expr {$gain1 / ($gain1 - $gain2)}]
         set crossover [expr {10 ** ($log_f1 + $fraction * ($log_f2 - $log_f1))}]
-        # Take the phase into (-360, 0], so a loop whose phase has risen past zero (positive
-        # feedback) reads as a margin below zero, not above 180 degrees.
+        # Count the margin from the continuous phase. A phase that has passed -360 deg gives a
+        # margin below -180, and one that has risen past zero reads 180 deg short of itself,
+        # so neither can pass as a large positive margin.
         set phase [expr {$phase1 + $fraction * ($phase2 - $phase1)}]
-        set margin [expr {180.0 + $phase - 360.0 * ceil($phase / 360.0)}]
+        if {$phase <= 0} {
+            set margin [expr {180.0 + $phase}]
+        } else {
+            set margin [expr {$phase - 180.0}]
+        }
         meas::note [format "unity gain at %.6g Hz, phase margin %.3f deg" $crossover $margin]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin

@@ -3,6 +3,7 @@
 namespace eval meas {
     variable tool [file rootname [file tail $::argv0]]
     variable largest 1.7976931348623157e308
+    variable header {}
 }
 
 # Report an error and stop
@@ -62,6 +63,8 @@ proc meas::options {arguments known} {
 
 # Read a header line and rows of numbers
 proc meas::read_table {path columns minimum} {
+    variable header
+    set header {}
     if {[catch {open $path r} channel]} {
         fail "cannot read $path"
     }
@@ -116,6 +119,10 @@ proc meas::read_table {path columns minimum} {
 
 # Check the first column is a frequency axis
 proc meas::check_frequencies {path rows} {
+    variable header
+    if {[lindex $header 0] ne "frequency"} {
+        fail "$path has '[lindex $header 0]' as its first column, not frequency"
+    }
     set previous ""
     foreach row $rows {
         set frequency [lindex $row 0]

@@ -99,6 +99,10 @@ for {set step 0} {$step <= 10} {incr step} {
 }
 write_case noise_rising.txt {frequency onoise_spectrum} $rows
 
+write_case noise_zero.txt {frequency onoise_spectrum} [flat 0.0 $wide]
+write_case noise_input_referred.txt {frequency inoise_spectrum} [flat 20e-9 $wide]
+write_case noise_time_axis.txt {time onoise_spectrum} [flat 20e-9 $wide]
+
 write_text noise_nan.txt " frequency       onoise_spectrum\n 1.00000000e+03  2.00000000e-08\n 1.00000000e+04  nan\n 1.00000000e+05  2.00000000e-08\n"
 write_text noise_unsorted.txt " frequency       onoise_spectrum\n 1.00000000e+03  2.00000000e-08\n 1.00000000e+05  2.00000000e-08\n 1.00000000e+04  2.00000000e-08\n"
 write_text noise_negative.txt " frequency       onoise_spectrum\n 1.00000000e+03  2.00000000e-08\n 1.00000000e+04 -2.00000000e-08\n 1.00000000e+05  2.00000000e-08\n"
@@ -162,5 +166,23 @@ proc rising_phase {frequency} {
     piecewise [expr {log10($frequency)}] {{0 0} {2 160} {6 160}}
 }
 write_case pm_positive.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain rising_phase]
+
+# Phase past -360 degrees at the crossing at 10^3.05 Hz, which folding would read as +160
+proc falling_phase {frequency} {
+    piecewise [expr {log10($frequency)}] {{0 -10} {2 -380} {6 -380}}
+}
+write_case pm_past_360.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain falling_phase]
+
+# Real loop gain with no imaginary part, crossing unity at 10^3.05 Hz
+proc zero_phase {frequency} {
+    return 0.0
+}
+write_case pm_real_only.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain zero_phase]
+
+# Loop gain that starts negative, positive feedback from the lowest frequency
+proc inverted_phase {frequency} {
+    piecewise [expr {log10($frequency)}] {{0 -175} {6 -260}}
+}
+write_case pm_inverted.txt {frequency t t} [loop_rows [log_grid 1 1e6 10] unstable_gain inverted_phase]
 
 write_text pm_short_row.txt " frequency       t               t\n 1.00000000e+00  1.00000000e+04 -1.00000000e+02\n 1.00000000e+01  9.90000000e+03\n 1.00000000e+02  5.00000000e+03 -5.00000000e+03\n"
