@@ -12,39 +12,48 @@ xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 * fixed feedback capacitor error, cf_skew percent of 74.6 fF
 cskew inn xchan.octa {cf_skew*0.01*74.6f}
 
-* array controller: enable mid-cycle, then two gated integrations of 100 cycles
+* array controller: enable and integrate change mid-cycle, between rising clock edges
 ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
-vint integrate_src 0 pwl(0 0 155.5u 0 155.502u {vlogic} 255.5u {vlogic} 255.502u 0
-+ 305.5u 0 305.502u {vlogic} 405.5u {vlogic} 405.502u 0)
+vint integrate_src 0 pwl(0 0 157.5u 0 157.502u {vlogic} 257.5u {vlogic} 257.502u 0
++ 291.5u 0 291.502u {vlogic} 391.5u {vlogic} 391.502u 0)
 
-* light: up to 50 pA is allowed until calibration ends; excitation pulses end at 125 and
-* 275 us, with a background decaying after each, and 1 nA of fluorescence in the first window
+* light: up to 50 pA is allowed until calibration ends at 126 us; excitation pulses end at
+* 138 and 272 us, with a background decaying after each, and 1 nA of fluorescence in the
+* first window
 .param ibg=10n taubg=2u isig=1n
-bbg vdd inn i={ibg}*((time>=115u && time<125u) ? 1 : (time>=125u && time<265u) ? exp(-(time-125u)/{taubg})
-+ : (time>=265u && time<275u) ? 1 : (time>=275u) ? exp(-(time-275u)/{taubg}) : 0)
-ilight vdd inn pwl(0 50p 112u 50p 113u 0 146u 0 148u {isig} 266u {isig} 268u 0)
+bbg vdd inn i={ibg}*((time>=128u && time<138u) ? 1 : (time>=138u && time<262u) ? exp(-(time-138u)/{taubg})
++ : (time>=262u && time<272u) ? 1 : (time>=272u) ? exp(-(time-272u)/{taubg}) : 0)
+ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
-* bias is off and whose summing node floats.
-.tran 20n 415u uic
+* bias is off and whose summing node floats. A 200 ns step limit moves the gain by less
+* than 0.05 % against 20 ns.
+.tran 20n 400u 0 200n uic
+.save v(en) v(cal_done) v(out) v(xchan.x) v(xchan.clamp) v(xchan.xcds.gate)
++ v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)
 
 * calibration
 .meas tran t_en when v(en)='vlogic/2' rise=1
 .meas tran t_done when v(cal_done)='vlogic/2' rise=1
 .meas tran cal_time_us param='(t_done-t_en)*1e6'
-.meas tran b4 find v(xchan.trim4) at=150u
-.meas tran b3 find v(xchan.trim3) at=150u
-.meas tran b2 find v(xchan.trim2) at=150u
-.meas tran b1 find v(xchan.trim1) at=150u
-.meas tran b0 find v(xchan.trim0) at=150u
+.meas tran b4 find v(xchan.trim4) at=140u
+.meas tran b3 find v(xchan.trim3) at=140u
+.meas tran b2 find v(xchan.trim2) at=140u
+.meas tran b1 find v(xchan.trim1) at=140u
+.meas tran b0 find v(xchan.trim0) at=140u
 .meas tran code param='16*(b4>vdd/2)+8*(b3>vdd/2)+4*(b2>vdd/2)+2*(b1>vdd/2)+(b0>vdd/2)'
 
-* signal integration, T_int from the clamp opening to the sample opening
+* step still settling at the last trial, whose sample opens at 123 us, over the next 2 us
+.meas tran x_trial find v(xchan.x) when v(xchan.xcds.gate)='vdd/2' fall=5
+.meas tran x_later find v(xchan.x) at=125.1u
+.meas tran settle_mv param='(x_later-x_trial)*1e3'
+
+* signal integration, T_int from the clamp opening to the sample switch's gate falling
 .meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1 td=150u
-.meas tran t_sample when v(xchan.sample)='vdd/2' fall=1 td=150u
+.meas tran t_sample when v(xchan.xcds.gate)='vdd/2' fall=1 td=150u
 .meas tran t_int_us param='(t_sample-t_clamp)*1e6'
-.meas tran out_signal find v(out) at=262u
-.meas tran out_dark find v(out) at=412u
+.meas tran out_signal find v(out) at=264u
+.meas tran out_dark find v(out) at=398u
 
 * gain per 1 ms at OUT, against 10 mV/pA
 .meas tran gain_mv_pa param='(out_dark-out_signal)*1e3/(isig*1e12)*(1e-3/(t_sample-t_clamp))'

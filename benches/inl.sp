@@ -24,6 +24,10 @@ ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+
 + {5*period} {4*step} {5*period+e} {5*step} {6*period} {5*step} {6*period+e} {6*step}
 + {7*period} {6*step} {7*period+e} {7*step})
 
+* The operating point in reset needs more Newton iterations than the default at the slow
+* corners; without them ngspice falls back to a transient operating point.
+.option itl1=5000 gmin=1e-15
+
 .control
 * Probe the gain at this corner with two integrations, 0 and one step, then set the step
 * so that seven steps span 1.42 V at OUT whatever the corner's capacitors.

@@ -20,7 +20,6 @@ vrst rst 0 0
 vrstb rst_b 0 {vdd}
 vclamp clamp 0 {mode*vdd}
 vclampb clamp_b 0 {(1-mode)*vdd}
-vsample sample 0 {vdd}
 vsampleb sample_b 0 0
 vt4 trim4 0 {b4*vdd}
 vt3 trim3 0 {b3*vdd}
@@ -38,9 +37,19 @@ xcore inn vcm octa rst rst_b trim4 trim3 trim2 trim1 trim0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vbp vbn vdd 0 ctia_core
 cpd inn vdd 0.5p
 cskew inn octa {cf_skew*0.01*74.6f}
-xcds octa vclamp clamp clamp_b sample sample_b x hold vdd 0 cds
+xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p
+
+* estimated wire loads, as in the channel
+cw_inn inn 0 10f
+cw_octa octa 0 15f
+cw_x x 0 5f
+cw_hold hold 0 3f
+
+* Dark current shot noise into inn, 2qI with I = 1 pA at 85 C halving every 8 C below.
+* A resistor from inn to VCM, which sit at one level, gives 4kT/R = 2qI when R = 2kT/(qI).
+rshot inn vcm r='2*8.617333e-5*(temper+273.15)*1e12*pwr(2,(85-temper)/8)'
 
 * Hold the integrating loop and the open clamp at their levels with noiseless bench
 * resistors, far below the CDS band.

@@ -27,10 +27,12 @@ module betsi_ctrl (
   localparam logic [4:0] RELEASE_RESET = 5'd4;
   localparam logic [4:0] RELEASE_CLAMP = 5'd5;
   localparam logic [4:0] CHARGE        = 5'd6;
+  // Six settle cycles: the integrating loop needs about 7 time constants at
+  // ss_hot before the step is within a small fraction of a trim step.
   localparam logic [4:0] SETTLE        = 5'd9;
-  localparam logic [4:0] OPEN_SAMPLE   = 5'd12;
-  localparam logic [4:0] COMPARE       = 5'd13;
-  localparam logic [4:0] DECIDE        = 5'd14;
+  localparam logic [4:0] OPEN_SAMPLE   = 5'd15;
+  localparam logic [4:0] COMPARE       = 5'd16;
+  localparam logic [4:0] DECIDE        = 5'd17;
 
   logic [1:0] en_sync;
   logic [4:0] tick, tick_next;

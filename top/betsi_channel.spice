@@ -24,7 +24,7 @@ xbias ibias bias_en bias_en_b vbp vbn vbc vdd vss bias
 * integrator, CDS and column buffer
 xcore inn vcm octa rst rst_b trim4 trim3 trim2 trim1 trim0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vbp vbn vdd vss ctia_core
-xcds octa vclamp clamp clamp_b sample sample_b x hold vdd vss cds
+xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd vss cds
 xbuf hold out vbp vbc vdd vss colbuf
 
 * calibration source, parked on VCM when off

@@ -18,7 +18,7 @@ xbuf_clamp clamp_lv clamp_src vlogic 0 sg13g2_buf_1
 xbuf_sample sample_lv sample_src vlogic 0 sg13g2_buf_1
 xls_clamp clamp_lv clamp clamp_b vdd vlogic 0 lvlup
 xls_sample sample_lv sample sample_b vdd vlogic 0 lvlup
-xcds in vclamp clamp clamp_b sample sample_b x hold vdd 0 cds
+xcds in vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 
 * column buffer as the load on hold
 ibias vdd ibias 1u
@@ -27,7 +27,7 @@ xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p
 
 .control
-foreach level 0.1 0.7 1.4
+foreach level 0.1 0.5 1.0 1.4
   alterparam step=$level
   reset
   tran 2n 8u

@@ -1,9 +1,10 @@
 * BETSI control logic through d_cosim
 
-* clock from the bench, through a kit buffer
-vclk clk_src 0 pulse(0 {vlogic} 0.5u 2n 2n 0.498u 1u)
-rclk clk_src clk_in 50
-xbuf_clk clk clk_in vlogic 0 sg13g2_buf_1
+* Clock from the bench, rising at whole microseconds, straight into the logic's input
+* bridge. No analog block sees it, and a kit buffer here cost three quarters of the run
+* time in its own edges.
+vclk clk_src 0 pulse(0 {vlogic} 1u 2n 2n 0.498u 1u)
+rclk clk_src clk 50
 
 * enable and integrate from the array controller
 ren en_src en_in 50

@@ -5,14 +5,14 @@
 module betsi_ctrl_tb;
 
   localparam int STARTUP_CYCLES = 32;
-  localparam int STEP_CYCLES = 15;
+  localparam int STEP_CYCLES = 18;
   localparam int CAL_CYCLES = STARTUP_CYCLES + 5 * STEP_CYCLES;
   localparam logic [4:0] IDLE_LEVELS = 5'b11100;
   localparam logic [4:0] TRIM_NOMINAL = 5'd12;
 
   // search step phases: cycles and levels of {rst, clamp, sample, cal_on, strobe}
   localparam int COMPARE_PHASE = 6;
-  int step_cycles[8] = '{4, 1, 1, 3, 3, 1, 1, 1};
+  int step_cycles[8] = '{4, 1, 1, 3, 6, 1, 1, 1};
   logic [4:0] step_levels[8] = '{
       5'b11100, 5'b01100, 5'b00100, 5'b00110, 5'b00100, 5'b00000, 5'b00001, 5'b00000
   };
