@@ -1,24 +1,53 @@
-BETSI calibration source, output current and compliance
+BETSI calibration source, power-up, output current and compliance
 
 .param vdd=3.3
-vvdd vdd 0 {vdd}
 
-* reference drawn to ground from a high-impedance sink
-iiref iref 0 40n
+* supply from zero at t = 0, with the fixture's source resistance
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 1n
+
+* reference drawn to ground from a high-impedance sink, stepped up 1 % late in the run
+iiref iref 0 dc 40n pwl(0 40n 130u 40n 130.1u 40.4n)
 riref iref 0 1t
+ciref iref 0 1p
 
 * summing node and dump held at VCM, each through a current probe
 vinn inn 0 1.8
 vdump dump 0 1.8
-von on 0 {vdd}
-vonb on_b 0 0
+von on_src 0 {vdd}
+ron on_src on 1k
+vonb on_b_src 0 0
+ronb on_b_src on_b 1k
 xcal iref inn dump on on_b vdd 0 cal_isrc
 
 .control
+save i(vinn) i(vvdd) v(vdd) v(iref) v(xcal.g)
+
+* power-up from zero: EN comes 2.5 us after VDD, the first trial 38 us after EN, and the
+* search lasts until about 110 us
+tran 20n 200u 0 200n uic
+meas tran first_trial find i(vinn) at=40.5u
+meas tran settled avg i(vinn) from=110u to=125u
+meas tran search_high max i(vinn) from=40.5u to=110u
+meas tran search_low min i(vinn) from=40.5u to=110u
+meas tran step_peak max i(vinn) from=130u to=170u
+meas tran step_final avg i(vinn) from=190u to=200u
+let first_trial_na = first_trial*1e9
+let settled_na = settled*1e9
+let settle_error_pct = abs(first_trial/settled - 1)*100
+let search_error_pct = max(abs(search_high/settled - 1), abs(search_low/settled - 1))*100
+let step_overshoot_pct = (step_peak - step_final)/(step_final - settled)*100
+print first_trial_na settled_na settle_error_pct search_error_pct step_overshoot_pct
+
+* settled operating point
 op
 let cal_na = i(vinn)*1e9
 let cal_error_pct = (cal_na/40 - 1)*100
-print cal_na cal_error_pct
+let iref_pin_v = v(iref)
+let gate_v = v(xcal.g)
+let cell_supply_ua = -i(vvdd)*1e6
+print cal_na cal_error_pct iref_pin_v gate_v cell_supply_ua
 
 * compliance over the integrator's swing at the summing node
 dc vinn 1.5 2.1 0.3
