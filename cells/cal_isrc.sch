@@ -13,7 +13,7 @@ C {iopin.sym} -400 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=vss}
 T {BETSI calibration current source} -100 -300 0 0 0.6 0.6 {}
 T {Reference and output mirrors are each thirteen 4u x 10u devices in series (W/L = 4/130, 520 um2): 40 nA in strong inversion, gm/I near 6, sigma(I) about 0.2 %.
-The gates (g, about 3.5 pF) are driven by a PMOS follower from the reference drain (iref), so IREF only charges the pin and the loop settles in about 4 us.} -100 -250 0 0 0.3 0.3 {}
+The gates (g, about 3.5 pF) are driven by a PMOS follower from the reference drain (iref), so IREF only has to charge the pin. The loop crosses near 25 kHz with 65 degrees of margin.} -100 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR1 w=4u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g}
@@ -175,10 +175,10 @@ C {lab_pin.sym} 20 970 0 1 {name=l121 sig_type=std_logic lab=g}
 C {lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 1030 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 sig_type=std_logic lab=g}
-T {gate follower in its own n-well: wide for gm/C(g) near 4 Meg rad/s, body on g to keep VSG and the iref level up} 40 1040 0 0 0.15 0.15 {}
+T {gate follower, 4u x 1u for gm/C(g) near 4 Meg rad/s; body on g in its own n-well, which keeps iref 1.2 V or more above ground} 40 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1000 0 0 {name=MK w=4u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 970 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1000 0 0 {name=l126 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 1030 0 1 {name=l127 sig_type=std_logic lab=g}
 C {lab_pin.sym} 380 1000 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {follower load: one stack unit at the stack VSG carries 13 x IREF (0.52 uA); it pulls harder the further g falls, so g recovers fast at power-up, and it needs no bias before EN} 400 1040 0 0 0.15 0.15 {}
+T {follower load, one stack unit at the stack VSG, so 13 x IREF (0.52 uA). It pulls harder as g falls, so g recovers quickly at power-up, and it needs no bias before EN.} 400 1040 0 0 0.15 0.15 {}
