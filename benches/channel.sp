@@ -29,7 +29,7 @@ ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 * bias is off and whose summing node floats. A 200 ns step limit moves the gain by less
 * than 0.05 % against 20 ns.
 .tran 20n 400u 0 200n uic
-.save v(en) v(cal_done) v(out) v(xchan.x) v(xchan.clamp) v(xchan.xcds.gate)
+.save v(en) v(cal_done) v(out) v(xchan.octa) v(xchan.clamp) v(xchan.xcds.gate)
 + v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)
 
 * calibration
@@ -43,10 +43,12 @@ ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 .meas tran b0 find v(xchan.trim0) at=140u
 .meas tran code param='16*(b4>vdd/2)+8*(b3>vdd/2)+4*(b2>vdd/2)+2*(b1>vdd/2)+(b0>vdd/2)'
 
-* step still settling at the last trial, whose sample opens at 123 us, over the next 2 us
-.meas tran x_trial find v(xchan.x) when v(xchan.xcds.gate)='vdd/2' fall=5
-.meas tran x_later find v(xchan.x) at=125.1u
-.meas tran settle_mv param='(x_later-x_trial)*1e3'
+* Step still settling at the last trial, whose sample opens at 123 us: the change at the
+* CTIA output over the next 2 us. The 50 pA of light allowed during calibration adds about
+* 1 mV of its own over that time.
+.meas tran octa_trial find v(xchan.octa) when v(xchan.xcds.gate)='vdd/2' fall=5
+.meas tran octa_later find v(xchan.octa) at=125.1u
+.meas tran settle_mv param='(octa_later-octa_trial)*1e3'
 
 * signal integration, T_int from the clamp opening to the sample switch's gate falling
 .meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1 td=150u
