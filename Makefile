@@ -7,7 +7,7 @@ CF_SKEW  ?= 0
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test-rtl test-meas typical cal test clean
+.PHONY: all netlists rtl layout test-rtl test-meas typical cal test clean
 
 all: netlists rtl
 
@@ -21,6 +21,17 @@ build/cells/%.spice: cells/%.sch | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# drawn core: Magic Tcl, then DRC, LVS and extraction through signoff
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ctia_core.gds build/cells/ctia_core.spice
+	signoff run signoff/core.toml --only drc,lvs,pex
+	signoff extract signoff/core.toml ctia_core
+
+build/layout/ctia_core.gds: layout/ctia_core.tcl layout/rhigh_marks.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctia_core.tcl
+	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
 # control logic, built for ngspice d_cosim
 rtl: build/ctrl/betsi_ctrl.vvp
