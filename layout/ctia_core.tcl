@@ -74,17 +74,12 @@ dict set shapes rnull  [device rhigh rnull {w 0.5 l 22 bar 0 guard 0}]
 dict set shapes unit   [device cap_cmim unit {w 1.14 l 1.145 wmin 1.14 lmin 1.14 cap_surround 0}]
 dict set shapes miller [device cap_cmim miller {w 30 l 44 wmax 50 lmax 50 cap_surround 0}]
 
-# Device rows: instance, shape, terminal nets
-set rowN {}
-set rowP {}
-foreach bit {4 3 2 1 0} {
-    lappend rowN [list MS${bit}N nsw [list D tb$bit S out G trim$bit]]
-    lappend rowN [list MP${bit}N nsw [list D tb$bit S vcm G trim_b$bit]]
-    lappend rowP [list MS${bit}P psw [list D out S tb$bit G trim_b$bit]]
-    lappend rowP [list MP${bit}P psw [list D vcm S tb$bit G trim$bit]]
-}
-lappend rowN [list MRN nreset {D inn S out G rst}]
-lappend rowP [list MRP preset {D out S inn G rst_b}]
+# Device rows: instance, shape, terminal nets. The devices on inn come first, next to the
+# array, so that the inn track stays short and no other stub crosses it.
+set rowN [list [list MRN nreset {D inn S out G rst}]]
+set rowP [list [list M1 pinput {D0 d1 D2 d1 S1 tail G0 inn G1 inn}] \
+    [list M2 pinput {D0 n1 D2 n1 S1 tail G0 vcm G1 vcm}] \
+    [list MRP preset {D inn S out G rst_b}]]
 foreach name {M3a M4a M4b M3b} {
     if {[string match M3* $name]} {
         lappend rowN [list $name nunit {D d1 S vss G d1}]
@@ -102,8 +97,12 @@ foreach index {0 1 2 3} {
 foreach index {0 1 2 3 4} {
     lappend rowP [list M7_$index punit {D out S vdd G vbp}]
 }
-lappend rowP [list M1 pinput {D0 d1 D2 d1 S1 tail G0 inn G1 inn}]
-lappend rowP [list M2 pinput {D0 n1 D2 n1 S1 tail G0 vcm G1 vcm}]
+foreach bit {4 3 2 1 0} {
+    lappend rowN [list MS${bit}N nsw [list D tb$bit S out G trim$bit]]
+    lappend rowN [list MP${bit}N nsw [list D tb$bit S vcm G trim_b$bit]]
+    lappend rowP [list MS${bit}P psw [list D out S tb$bit G trim_b$bit]]
+    lappend rowP [list MP${bit}P psw [list D vcm S tb$bit G trim$bit]]
+}
 
 # Channel tracks, bottom to top
 set tracks {vss tb4 tb3 tb2 tb1 tb0 out vcm trim4 trim_b4 trim3 trim_b3 trim2 trim_b2
@@ -179,17 +178,15 @@ set endN $x
 set x $rowStart
 foreach entry $rowP {
     lassign $entry name shape nets
-    if {$name eq "M1"} {
+    if {$name eq "MRP"} {
         set x [expr {$x + 2.0}]
-        set pairStart $x
+        set wellStart $x
     }
     set x [q [expr {$x + [half_width $shape]}]]
     set y [q [expr {$railP - [lindex [terminal $shape B] 1]}]]
     place $shape $x $y
     dict set centres $name [list $x $y]
-    if {$name eq "M7_4"} {
-        set wellEnd [expr {$x + [half_width $shape]}]
-    }
+    set wellEnd [expr {$x + [half_width $shape]}]
     set x [expr {$x + [half_width $shape] + $gap}]
 }
 set endP $x
@@ -208,10 +205,10 @@ foreach entry [concat $rowN $rowP] {
 }
 
 # Wells and body rails
-rect nwell $rowStart [expr {$railP - 2.0}] $wellEnd [expr {$railP + 8.0}]
-rect metal1 [expr {$rowStart - 1.0}] [expr {$railN - 0.08}] [expr {[lindex [dict get $centres M6_4] 0] + 2.0}] [expr {$railN + 0.08}]
-rect metal1 [expr {$rowStart - 1.0}] [expr {$railP - 0.08}] [expr {$wellEnd - 0.5}] [expr {$railP + 0.08}]
-rect metal1 [expr {$pairStart + 0.5}] [expr {$railP - 0.08}] [expr {$endP - 1.5}] [expr {$railP + 0.08}]
+rect nwell $wellStart [expr {$railP - 2.0}] $wellEnd [expr {$railP + 8.0}]
+rect metal1 [expr {$rowStart - 1.0}] [expr {$railN - 0.08}] [expr {$endN - $gap}] [expr {$railN + 0.08}]
+rect metal1 [lindex [dict get $centres M1] 0] [expr {$railP - 0.08}] [lindex [dict get $centres M2] 0] [expr {$railP + 0.08}]
+rect metal1 [lindex [dict get $centres MRP] 0] [expr {$railP - 0.08}] [expr {$wellEnd + 0.7}] [expr {$railP + 0.08}]
 
 # Rails to their tracks
 set tieX [expr {$rowStart - 0.6}]
@@ -219,6 +216,7 @@ cut via1 $tieX $railN
 rect metal2 [expr {$tieX - 0.1}] $railN [expr {$tieX + 0.1}] [expr {[dict get $trackY vss] + 0.15}]
 cut via2 $tieX [dict get $trackY vss]
 reach vss $tieX
+set tieX [expr {$wellEnd + 0.5}]
 cut via1 $tieX $railP
 rect metal2 [expr {$tieX - 0.1}] $railP [expr {$tieX + 0.1}] [expr {[dict get $trackY vdd] - 0.15}]
 cut via2 $tieX [dict get $trackY vdd]
