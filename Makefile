@@ -7,7 +7,7 @@ CF_SKEW  ?= 0
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout test-rtl test-meas typical cal test clean
+.PHONY: all netlists rtl layout picture test-rtl test-meas typical cal test clean
 
 all: netlists rtl
 
@@ -32,6 +32,10 @@ layout: build/layout/ctia_core.gds build/cells/ctia_core.spice
 build/layout/ctia_core.gds: layout/ctia_core.tcl layout/rhigh_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctia_core.tcl
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
+
+# picture of the drawn core for the documents
+picture: build/layout/ctia_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/ctia_core_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # control logic, built for ngspice d_cosim
 rtl: build/ctrl/betsi_ctrl.vvp

@@ -71,7 +71,8 @@ dict set shapes preset [device sg13_hv_pmos preset [dict merge $small {w 1 l 0.4
 dict set shapes punit  [device sg13_hv_pmos punit  [dict merge $large {w 2 l 4 topc 1 botc 1}]]
 dict set shapes pinput [device sg13_hv_pmos pinput [dict merge $large {w 12 l 2 nf 2 topc 1 botc 1}]]
 dict set shapes rnull  [device rhigh rnull {w 0.5 l 22 bar 0 guard 0}]
-dict set shapes unit   [device cap_cmim unit {w 1.14 l 1.145 wmin 1.14 lmin 1.14 cap_surround 0}]
+# The unit is drawn 1.14 x 1.15 um: a 1.14 um square misses the 1.30 um2 least MIM area (MIM.f)
+dict set shapes unit   [device cap_cmim unit {w 1.14 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0}]
 dict set shapes miller [device cap_cmim miller {w 30 l 44 wmax 50 lmax 50 cap_surround 0}]
 
 # Device rows: instance, shape, terminal nets. The devices on inn come first, next to the
@@ -335,9 +336,10 @@ reach out $joinX
 reach out_top $joinX
 
 puts "ctia_core: capacitor array"
-# Inner 7 x 11 grid, rows 3 to -3 from the top, columns -5 to 5.
-# F fixed, 0-4 trim bit, x spare dummy; point symmetric about the centre except the
-# single fixed unit at row 0, column 4, whose partner is the spare at column -4.
+# Inner 7 x 11 grid, rows 3 to -3 from the top, columns -5 to 5, in a ring of dummies.
+# F is a fixed unit, 0 to 4 a trim bit's unit and x a dummy. Every bit is symmetric
+# about the centre in both axes. The fixed units are too, except the one at row 0,
+# column 4, whose partner is the dummy at column -4 (a 0.57 um centroid offset).
 set pattern {
     xxF4FFF4Fxx
     4F4F3F3F4F4
@@ -349,9 +351,7 @@ set pattern {
 }
 set pitchX 5.0
 set pitchY 5.5
-set arrayCols 13
-set arrayRows 9
-set arrayLeft [expr {$arrayRight - $arrayCols * $pitchX}]
+set arrayLeft [expr {$arrayRight - 13 * $pitchX}]
 set arrayBottom [expr {$channelTop + 2.0}]
 proc unit_centre {row column} {
     global arrayLeft arrayBottom pitchX pitchY
@@ -423,8 +423,8 @@ for {set row -3} {$row <= 3} {incr row} {
     rect metal6 [expr {$x1 - $pitchX / 2.0}] [expr {$cy - 0.95}] [expr {$x2 + $pitchX / 2.0}] [expr {$cy + 0.95}]
     square via6 $busX $cy 1.9
 }
-lassign [unit_centre 3 0] spineX busTop
-lassign [unit_centre -3 0] spineX busBottom
+set busTop [lindex [unit_centre 3 0] 1]
+set busBottom [lindex [unit_centre -3 0] 1]
 rect metal7 [expr {$busX - 1.0}] [expr {$busBottom - 1.0}] [expr {$busX + 1.0}] [expr {$busTop + 1.0}]
 
 # Bottom plates: a track for each net below each row, taken right to the trunks
