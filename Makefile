@@ -7,9 +7,9 @@ CF_SKEW  ?= 0
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl test-rtl test-meas typical cal crossed test clean
+.PHONY: all netlists rtl layout picture test-rtl test-meas typical cal crossed test clean
 
-all: netlists rtl
+all: netlists rtl build/layout/ctia_core.gds
 
 # netlist each leaf cell
 netlists: $(NETLISTS)
@@ -21,6 +21,21 @@ build/cells/%.spice: cells/%.sch | build/cells
 
 build/cells:
 	mkdir -p $@
+
+# drawn core: Magic Tcl, then DRC, LVS and extraction through signoff
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ctia_core.gds build/cells/ctia_core.spice
+	signoff run signoff/core.toml --only drc,lvs,pex
+	signoff extract signoff/core.toml ctia_core
+
+build/layout/ctia_core.gds: layout/ctia_core.tcl layout/rhigh_marks.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctia_core.tcl
+	$(PYTHON_EXE) layout/rhigh_marks.py $@
+
+# picture of the drawn core for the documents
+picture: build/layout/ctia_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/ctia_core_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # control logic, built for ngspice d_cosim
 rtl: build/ctrl/betsi_ctrl.vvp
@@ -43,11 +58,11 @@ test-meas:
 	tclsh tests/run_tests.tcl
 
 # whole channel at typical: calibration, then the signal and dark integrations
-typical: netlists rtl
+typical: netlists rtl build/layout/ctia_core.gds
 	signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 --samples 0
 
 # calibration with the fixed feedback capacitor off by CF_SKEW percent
-cal: netlists rtl
+cal: netlists rtl build/layout/ctia_core.gds
 	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0
 
 # each leaf cell's block bench at the crossed corners, four runs at a time, outside CI
@@ -62,7 +77,7 @@ crossed: netlists
 	        > build/crossed-$$0-$$1.log 2>&1; grep -a "^$$0 $$1" build/crossed-$$0-$$1.log || echo "$$0 $$1: no figures, see build/crossed-$$0-$$1.log"'
 
 # everything from source, the own tests, then sign-off on every configuration
-test: netlists rtl
+test: netlists rtl build/layout/ctia_core.gds
 	tclsh tests/run_tests.tcl
 	$(MAKE) --no-print-directory test-rtl
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
