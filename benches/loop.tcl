@@ -13,8 +13,10 @@ set folder $env(SIGNOFF_DIR)
 
 # Split the OTA output from the feedback network
 set split [file join $folder cells_split.spice]
+# The output stage is chosen by model and size, so the extracted core splits as the schematic does.
 if {[catch {exec tclsh [file join $here meas split_node.tcl] --cell ctia_core --node out --new ota \
-        --devices XM6,XM7,XCC $env(SIGNOFF_NETLIST) $split 2>@ stderr} message]} {
+        --select "sg13_hv_nmos l=4u;sg13_hv_pmos l=4u;cap_cmim w=30u l=44u" \
+        $env(SIGNOFF_NETLIST) $split 2>@ stderr} message]} {
     meas::fail "split failed: $message"
 }
 

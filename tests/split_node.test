@@ -59,5 +59,33 @@ test split-2.6 {missing option fails} -body {
     expect_failure [run split_node.tcl --cell amp --node out --devices XM6 [input split_netlist.spice] $target]
 } -result {}
 
+test split-3.1 {selected output devices move, the feedback cap and other nets stay} -body {
+    set result [run split_node.tcl --cell amp --node out --new ota \
+        --select "nch l=1u m=5;pch w=2u;cap w=20u l=40u" [input split_netlist.spice] $target]
+    set text [slurp $target]
+    list [dict get $result code] \
+        [regexp -line {^XM6 ota n1 vss vss nch } $text] \
+        [regexp -line {^XM7 ota bias vdd vdd pch } $text] \
+        [regexp -line {^XCC ota nz cap } $text] \
+        [regexp -line {^XCF inn out cap } $text] \
+        [regexp -line {^XM1 d1 inn tail vdd pch } $text]
+} -result {0 1 1 1 1 1}
+
+test split-3.2 {a selection that matches nothing on the net fails} -body {
+    list [expect_failure [run split_node.tcl --cell amp --node out --new ota \
+            --select "nch l=4u" [input split_netlist.spice] $target]] \
+        [expect_failure [run split_node.tcl --cell amp --node out --new ota \
+            --select "pch w=1u" [input split_netlist.spice] $target]]
+} -result {{} {}}
+
+test split-3.3 {a garbled selection or both kinds of choice fail} -body {
+    list [expect_failure [run split_node.tcl --cell amp --node out --new ota \
+            --select "l=1u nch" [input split_netlist.spice] $target]] \
+        [expect_failure [run split_node.tcl --cell amp --node out --new ota \
+            --select "nch l" [input split_netlist.spice] $target]] \
+        [expect_failure [run split_node.tcl --cell amp --node out --new ota --devices XM6 \
+            --select "nch l=1u" [input split_netlist.spice] $target]]
+} -result {{} {} {}}
+
 file delete $target
 cleanupTests

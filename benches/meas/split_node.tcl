@@ -3,20 +3,42 @@
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-lassign [meas::options $argv {--cell --node --new --devices}] options files
-foreach option {--cell --node --new --devices} {
+set usage "usage: split_node.tcl --cell CELL --node NET --new NET (--devices NAME,NAME | --select 'MODEL KEY=VALUE ...;...') IN OUT"
+lassign [meas::options $argv {--cell --node --new --devices --select}] options files
+foreach option {--cell --node --new} {
     if {![dict exists $options $option]} {
-        meas::fail "usage: split_node.tcl --cell CELL --node NET --new NET --devices NAME,NAME IN OUT"
+        meas::fail $usage
     }
 }
-if {[llength $files] != 2} {
-    meas::fail "usage: split_node.tcl --cell CELL --node NET --new NET --devices NAME,NAME IN OUT"
+if {[llength $files] != 2 || [dict exists $options --devices] == [dict exists $options --select]} {
+    meas::fail $usage
 }
 lassign $files source_path target_path
 set cell [string tolower [dict get $options --cell]]
 set node [dict get $options --node]
 set new [dict get $options --new]
-set devices [split [string tolower [dict get $options --devices]] ,]
+set devices {}
+if {[dict exists $options --devices]} {
+    set devices [split [string tolower [dict get $options --devices]] ,]
+}
+
+# Read each selection as a model name and the parameters that must match
+set patterns {}
+if {[dict exists $options --select]} {
+    foreach pattern [split [string tolower [dict get $options --select]] ";"] {
+        set words [regexp -all -inline {\S+} $pattern]
+        if {![llength $words] || [string first = [lindex $words 0]] >= 0} {
+            meas::fail "--select pattern '$pattern' must start with a model name"
+        }
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^[^=]+=[^=]+$} $word]} {
+                meas::fail "--select pattern '$pattern' has '$word', not KEY=VALUE"
+            }
+        }
+        lappend patterns $words
+    }
+}
+set selected [lrepeat [llength $patterns] 0]
 
 if {[catch {open $source_path r} channel]} {
     meas::fail "cannot read $source_path"
@@ -47,15 +69,42 @@ foreach line [split $text \n] {
     if {$inside && $first eq ".ends"} {
         set inside 0
     }
-    if {$inside && $first in $devices} {
-        # Nodes come before the first parameter and the subcircuit or model name
-        set last [llength $words]
-        for {set index 1} {$index < [llength $words]} {incr index} {
-            if {[string first = [lindex $words $index]] >= 0} {
-                set last $index
-                break
+    if {!$inside || $first eq "" || [string index $first 0] in {* .}} {
+        lappend lines $line
+        continue
+    }
+
+    # Nodes come before the first parameter and the subcircuit or model name
+    set last [llength $words]
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[string first = [lindex $words $index]] >= 0} {
+            set last $index
+            break
+        }
+    }
+
+    # Pick a selected device only where it touches the net
+    set parameters [string tolower [lrange $words $last end]]
+    set model [string tolower [lindex $words $last-1]]
+    set chosen [expr {$first in $devices}]
+    for {set pattern 0} {$pattern < [llength $patterns]} {incr pattern} {
+        set wanted [lindex $patterns $pattern]
+        if {$model ne [lindex $wanted 0] || [lsearch -exact [lrange $words 1 $last-2] $node] < 0} {
+            continue
+        }
+        set match 1
+        foreach parameter [lrange $wanted 1 end] {
+            if {$parameter ni $parameters} {
+                set match 0
             }
         }
+        if {$match} {
+            set chosen 1
+            lset selected $pattern [expr {[lindex $selected $pattern] + 1}]
+        }
+    }
+
+    if {$chosen} {
         set count 0
         for {set index 1} {$index < $last - 1} {incr index} {
             if {[lindex $words $index] eq $node} {
@@ -78,6 +127,11 @@ if {!$found_cell} {
 foreach device $devices {
     if {$device ni $moved} {
         meas::fail "$cell has no device $device"
+    }
+}
+foreach wanted $patterns count $selected {
+    if {!$count} {
+        meas::fail "$cell has no device '[join $wanted]' on $node"
     }
 }
 
