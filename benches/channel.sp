@@ -46,7 +46,7 @@ ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 * Step still settling at the last trial, whose sample opens at 123 us: the change at the
 * CTIA output over the next 2 us. The 50 pA of light allowed during calibration adds about
 * 1 mV of its own over that time.
-.meas tran octa_trial find v(xchan.octa) when v(xchan.xcds.gate)='vdd/2' fall=5
+.meas tran octa_trial find v(xchan.octa) at=123.1u
 .meas tran octa_later find v(xchan.octa) at=125.1u
 .meas tran settle_mv param='(octa_later-octa_trial)*1e3'
 

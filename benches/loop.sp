@@ -42,9 +42,7 @@ xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p
 
-* estimated wire loads, as in the channel
-cw_inn inn 0 10f
-cw_octa octa 0 15f
+* estimated wire loads of the CDS, as in the channel
 cw_x x 0 5f
 cw_hold hold 0 3f
 

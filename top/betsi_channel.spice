@@ -33,9 +33,7 @@ xcal iref inn vcm cal_on cal_on_b vdd vss cal_isrc
 * comparator against VREF
 xcmp out vref strobe strobe_b vbp vbc cmp_en cmp_en_b cmp vdd vlogic vss comparator
 
-* estimated wire loads, until the core is drawn and extracted
-cw_inn  inn  vss 10f
-cw_octa octa vss 15f
+* estimated wire loads of the blocks that are not drawn; the core's come from its extraction
 cw_x    x    vss 5f
 cw_hold hold vss 3f
 cw_vbp  vbp  vss 20f

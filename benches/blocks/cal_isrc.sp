@@ -2,8 +2,9 @@ BETSI calibration source, power-up, output current and compliance
 
 .param vdd=3.3
 
-* supply from zero at t = 0, with the fixture's source resistance
-vvdd vdd_src 0 {vdd}
+* Supply ramped from zero over 1 us, with the fixture's source resistance. A step through
+* 1 Ohm onto 1 nF stalled ngspice at the fs corner 0.18 us in.
+vvdd vdd_src 0 dc {vdd} pwl(0 0 1u {vdd})
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
 
@@ -24,13 +25,13 @@ xcal iref inn dump on on_b vdd 0 cal_isrc
 .control
 save i(vinn) i(vvdd) v(vdd) v(iref) v(xcal.g)
 
-* power-up from zero: EN comes 2.5 us after VDD, the first trial 38 us after EN, and the
-* search lasts until about 110 us
+* power-up from zero: EN comes 2.5 us after VDD, the first calibration charge starts at
+* 42 us, and the search lasts until 126 us
 tran 20n 200u 0 200n uic
-meas tran first_trial find i(vinn) at=40.5u
-meas tran settled avg i(vinn) from=110u to=125u
-meas tran search_high max i(vinn) from=40.5u to=110u
-meas tran search_low min i(vinn) from=40.5u to=110u
+meas tran first_trial find i(vinn) at=42u
+meas tran settled avg i(vinn) from=127u to=129.9u
+meas tran search_high max i(vinn) from=42u to=126u
+meas tran search_low min i(vinn) from=42u to=126u
 meas tran step_peak max i(vinn) from=130u to=170u
 meas tran step_final avg i(vinn) from=190u to=200u
 let first_trial_na = first_trial*1e9
