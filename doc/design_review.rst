@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it at the worst corners and reported faults that they could
-show. A second reading of the plan, also without simulation, added the cases C1 to C5. The table
+show. A second reading of the plan, also without simulation, added the cases C1 to C5, and a
+reading of the first cut with its search traced at tt, ss_cold and ff_hot added R11 to R18. The table
 keeps each fault, its severity, the fix, and the test or run that covers it now. A fault whose
 test belongs to a part that is not built yet says so; such parts are on the pending list
 (``signoff/pending``).
@@ -121,3 +122,72 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        extraction comes with the drawn core, and ``channel`` and ``noise`` then simulate its
        extracted netlist.
      - Pending: the rows gain_error and noise stay listed until they run on the extracted core.
+   * - R11
+     - The calibration reference was still settling during the search. Its 3.5 pF gate node
+       was charged by the 40 nA diode alone (about 17 us), so at ff_hot with cf_skew = -15 the
+       second trial took 4 % more charge and the search ended at code 24 (-3.72 %).
+     - serious
+     - The mirror gates are driven by a PMOS follower from the diode's drain, loaded by one
+       more stack unit at the stack's own VSG. IREF then charges only the pin's 1 pF, and the
+       follower works from the moment VDD is up. This changes the architecture, which had the
+       gate settle through the diode alone.
+     - ``cal_isrc_block`` from power-up with EN 2.5 us after VDD, at every corner, as the row
+       ``reference_settled`` (within 0.1 % at the first trial); ``channel`` with EN 2.5 us
+       after VDD.
+   * - R12
+     - The calibration step had not settled when the sample switch opened at the slow
+       corners, so the code-12 trial at ss_hot, -15 lost by 0.35 mV.
+     - serious
+     - Six settle cycles in place of three, so a search step is 18 cycles and calibration
+       ends 122 cycles after the synchronised EN.
+     - ``channel`` prints settle_mv, the change at the CTIA output over the 2 us after the last
+       trial's sample opens, at every corner.
+   * - R13
+     - The sample pedestal changed by 13.5 mV over the swing at ff_hot, and VREF carried one
+       typical estimate of it, so the rounding was not centred.
+     - serious
+     - The sample switch turns off slowly (a local inverter pulled down by a 1 uA bias unit
+       onto about 10 fF), which leaves a pedestal of 6 to 10 mV that changes by at most
+       1.7 mV over the swing. VREF is centred on the codes that ``channel`` measures.
+     - ``cds_block`` at four levels; ``channel`` at tt at the three skews; ``gain_error`` at
+       every corner.
+   * - R14
+     - The comparator read a -2 mV input high right after a +2 mV decision at ff_hot.
+     - serious
+     - The cause was unequal kickback onto OUT and the replica output. A preamplifier that is
+       on while the comparator is enabled takes the latch's kickback, the dummies and the done
+       detector are gone, and every latch node is reset while the strobe is low.
+     - ``comparator_block`` at every corner (both orders at 1 and 2 mV, after 100 mV of either
+       sign, and a 0.5 mV staircase), as the row ``comparator_memory``.
+   * - R15
+     - EN and INTEGRATE changed exactly on rising clock edges, so each run resolved a race in
+       the cosimulation.
+     - minor
+     - The bench clock rises at whole microseconds, and the array controller's edges come at
+       the half microsecond.
+     - ``channel``, ``pretrim`` and ``power`` decks.
+   * - R16
+     - Copies made with m share one mismatch draw, so the array units and matched pairs
+       mismatched as one device.
+     - minor
+     - Every unit of the feedback and trim array, the OTA's tail, mirror and load units, the
+       comparator's pairs and its replica's load are separate instances, as drawn.
+     - ``gain_error_mismatch`` (8 seeded samples at tt).
+   * - R17
+     - The ``noise`` and ``loop`` decks left out the wire loads and the calibration source,
+       ``noise`` left out the dark current's shot noise, and ``inl`` reached its operating
+       point only by the transient fallback.
+     - minor
+     - Both decks carry the CDS wire loads and the extracted core, ``noise`` adds 2qI of the
+       dark current as a resistor of 2kT/(qI) from ``inn`` to VCM, and ``inl`` takes its
+       operating point with more Newton iterations.
+     - ``noise``, ``loop`` and ``inl`` at every corner.
+   * - R18
+     - ``phase_margin.tcl`` folded the margin, so a phase past -360 deg read as a large
+       margin, and a real loop gain read 180 deg. ``noise.tcl`` gave 0 mV for an all-zero
+       spectrum and never read its column names.
+     - serious
+     - The phase is tracked continuously from the lowest frequency, which must be within
+       90 deg of zero, and a loop gain with no imaginary part is refused. The noise script
+       refuses an all-zero spectrum and any column but frequency and an output noise density.
+     - ``make test-meas`` (cases pm-2.7, pm-3.8, pm-3.9, noise-2.9 and noise-2.10).
