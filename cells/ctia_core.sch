@@ -107,9 +107,9 @@ N 80 -200 0 -200 {}
 N 0 -200 0 -700 {}
 N -60 -700 0 -700 {}
 T {Feedback and reset} 1040 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CF[34:0] w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CF[34:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed feedback,
-35 unit MIMs, 74.6 fF} 1130 -520 0 0 0.15 0.15 {}
+35 unit MIMs, 75.2 fF} 1130 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -500 0 0 {name=MRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -500 0 1 {name=MRP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -500 0 0 {name=l14 sig_type=std_logic lab=rst}
@@ -124,7 +124,7 @@ N 1300 -470 1300 -300 {}
 N 1400 -530 1400 -700 {}
 N 1400 -470 1400 -300 {}
 T {Trim array: each bit's bottom plate selected to out or parked on vcm} 1600 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -620 0 0 {name=CT4[15:0] w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -620 0 0 {name=CT4[15:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {trim bit 4,
 sixteen units} 1830 -650 0 0 0.15 0.15 {}
 N 1800 -650 1800 -700 {}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1880 -410 0 1 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1980 -410 0 1 {name=l27 sig_type=std_logic lab=vcm}
 T {select} 1580 -390 0 0 0.15 0.15 {}
 T {park} 1860 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 -620 0 0 {name=CT3[7:0] w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2260 -620 0 0 {name=CT3[7:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {trim bit 3,
 eight units} 2290 -650 0 0 0.15 0.15 {}
 N 2260 -650 2260 -700 {}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 2340 -410 0 1 {name=l36 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2440 -410 0 1 {name=l37 sig_type=std_logic lab=vcm}
 T {select} 2040 -390 0 0 0.15 0.15 {}
 T {park} 2320 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2720 -620 0 0 {name=CT2[3:0] w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2720 -620 0 0 {name=CT2[3:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {trim bit 2,
 four units} 2750 -650 0 0 0.15 0.15 {}
 N 2720 -650 2720 -700 {}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 2800 -410 0 1 {name=l46 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2900 -410 0 1 {name=l47 sig_type=std_logic lab=vcm}
 T {select} 2500 -390 0 0 0.15 0.15 {}
 T {park} 2780 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3180 -620 0 0 {name=CT1[1:0] w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3180 -620 0 0 {name=CT1[1:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {trim bit 1,
 two units} 3210 -650 0 0 0.15 0.15 {}
 N 3180 -650 3180 -700 {}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 3260 -410 0 1 {name=l56 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 3360 -410 0 1 {name=l57 sig_type=std_logic lab=vcm}
 T {select} 2960 -390 0 0 0.15 0.15 {}
 T {park} 3240 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3640 -620 0 0 {name=CT0 w=1.14e-6 l=1.14e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3640 -620 0 0 {name=CT0 w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {trim bit 0,
 one unit} 3670 -650 0 0 0.15 0.15 {}
 N 3640 -650 3640 -700 {}

@@ -406,8 +406,10 @@ for {set row -4} {$row <= 4} {incr row} {
     square via5 [expr {$ringLeft - 1.17 - $apron / 2.0}] $cy 0.62
 }
 
-# Top plates on inn: each row one strip, a full pitch over every unit so that all units
-# see the same top metal, joined on TopMetal2 beside the centre column
+# Top plates on inn: a TopVia2 on every unit and one TopMetal2 strip for each row, joined
+# by a bus beside the centre column. TopMetal1 stays the landing pad of each unit, because
+# TopMetal1 over the bottom plate's margin couples inn to the unit's own bottom plate. The
+# pad is 1.9 um, set by the TopVia2 enclosure (TV2.c). TM1.a alone would allow 1.64 um.
 set busX [expr {[lindex [unit_centre 0 0] 0] + $pitchX / 2.0}]
 for {set row -3} {$row <= 3} {incr row} {
     set first 99
@@ -416,12 +418,13 @@ for {set row -3} {$row <= 3} {incr row} {
         if {[kind_of $row $column] ne "x"} {
             set first [expr {min($first, $column)}]
             set last [expr {max($last, $column)}]
+            lassign [unit_centre $row $column] ux uy
+            square via6 $ux $uy 1.9
         }
     }
     lassign [unit_centre $row $first] x1 cy
     lassign [unit_centre $row $last] x2 cy
-    rect metal6 [expr {$x1 - $pitchX / 2.0}] [expr {$cy - 0.95}] [expr {$x2 + $pitchX / 2.0}] [expr {$cy + 0.95}]
-    square via6 $busX $cy 1.9
+    rect metal7 [expr {$x1 - 0.95}] [expr {$cy - 1.0}] [expr {$x2 + 0.95}] [expr {$cy + 1.0}]
 }
 set busTop [lindex [unit_centre 3 0] 1]
 set busBottom [lindex [unit_centre -3 0] 1]
