@@ -9,8 +9,8 @@ xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 + rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
 + trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
 
-* fixed feedback capacitor error, cf_skew percent of 74.6 fF
-cskew inn xchan.octa {cf_skew*0.01*74.6f}
+* fixed feedback capacitor error, cf_skew percent of its nominal value
+cskew inn xchan.octa {cf_skew*0.01*cfix}
 
 * array controller: enable and integrate change mid-cycle, between rising clock edges
 ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})

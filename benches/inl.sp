@@ -8,7 +8,7 @@ BETSI integral nonlinearity from held outputs
 xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 + rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
 + trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
-cskew inn xchan.octa {cf_skew*0.01*74.6f}
+cskew inn xchan.octa {cf_skew*0.01*cfix}
 
 * Eight separate integrations of 100 us, one every 115 us, each read after the sample
 * switch opens, so the held value carries the switch's pedestal at that level.

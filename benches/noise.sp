@@ -1,6 +1,6 @@
 BETSI read noise after CDS, estimated from .noise
 
-.param vdd=3.3 vlogic=1.2 cf_skew=0 code=12 mode=0
+.param vdd=3.3 vlogic=1.2 cf_skew=0 code=12 mode=0 cfix=71.2f
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -36,7 +36,7 @@ vtb0 trim_b0 0 {(1-b0)*vdd}
 xcore inn vcm octa rst rst_b trim4 trim3 trim2 trim1 trim0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vbp vbn vdd 0 ctia_core
 cpd inn vdd 0.5p
-cskew inn octa {cf_skew*0.01*74.6f}
+cskew inn octa {cf_skew*0.01*cfix}
 xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p

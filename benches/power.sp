@@ -8,7 +8,7 @@ BETSI supply power during integration
 xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 + rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
 + trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
-cskew inn xchan.octa {cf_skew*0.01*74.6f}
+cskew inn xchan.octa {cf_skew*0.01*cfix}
 
 * enable, calibrate in the dark, then integrate 1 nA for 100 cycles
 ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})

@@ -8,7 +8,7 @@ BETSI gain before trim, at the nominal code 12
 xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 + rst_lv clamp_lv sample_lv cal_on_lv strobe_lv bias_en_lv cmp_en_lv
 + trim4_lv trim3_lv trim2_lv trim1_lv trim0_lv cmp betsi_channel
-cskew inn xchan.octa {cf_skew*0.01*74.6f}
+cskew inn xchan.octa {cf_skew*0.01*cfix}
 
 * two integrations of 100 us as the logic runs them: reset released at s1 and s2, clamp
 * one cycle later, sample opened 100 cycles after that, reset and clamp back one cycle on

@@ -107,9 +107,12 @@ N 80 -200 0 -200 {}
 N 0 -200 0 -700 {}
 N -60 -700 0 -700 {}
 T {Feedback and reset} 1040 -880 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CF[34:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -500 0 0 {name=CF[29:0] w=1.14e-6 l=1.15e-6 m=1 model=cap_cmim spiceprefix=X}
 T {fixed feedback,
-35 unit MIMs, 75.2 fF} 1130 -520 0 0 0.15 0.15 {}
+30 unit MIMs, 64.5 fF here,
+71 fF with each unit's wiring
+as extracted; code 12 then
+gives 100 fF} 1130 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -500 0 0 {name=MRN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -500 0 1 {name=MRP w=1u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -500 0 0 {name=l14 sig_type=std_logic lab=rst}

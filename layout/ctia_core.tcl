@@ -337,17 +337,16 @@ reach out_top $joinX
 
 puts "ctia_core: capacitor array"
 # Inner 7 x 11 grid, rows 3 to -3 from the top, columns -5 to 5, in a ring of dummies.
-# F is a fixed unit, 0 to 4 a trim bit's unit and x a dummy. Every bit is symmetric
-# about the centre in both axes. The fixed units are too, except the one at row 0,
-# column 4, whose partner is the dummy at column -4 (a 0.57 um centroid offset).
+# F is a fixed unit, 0 to 4 a trim bit's unit and x a dummy. Every bit and the 30 fixed
+# units are symmetric about the centre in both axes.
 set pattern {
-    xxF4FFF4Fxx
+    xxF4FxF4Fxx
     4F4F3F3F4F4
     FF3421243FF
-    xxFFF0FFFFx
+    xxxFF0FFxxx
     FF3421243FF
     4F4F3F3F4F4
-    xxF4FFF4Fxx
+    xxF4FxF4Fxx
 }
 set pitchX 5.0
 set pitchY 5.5

@@ -18,10 +18,10 @@ iiref iref 0 40n
 riref_out iref 0 1t
 ciref iref 0 1p
 
-* VREF = VCLAMP - 1.2 V / g_sf + half a trim step - the sample pedestal at the compare,
-* with g_sf = 0.999, a half step of 12.8 mV and a pedestal of 19 mV (cds_block at tt): one
-* value at every corner.
-.param vref=0.293
+* VREF = VCLAMP - 1.2 V / g_sf + half a trim step - the sample pedestal at the compare, with
+* g_sf = 0.999, a half step of 14.5 mV and a pedestal of 8.5 mV (cds_block at tt): one value
+* at every corner.
+.param vref=0.305
 
 * reference voltages from buffered sources
 vvcm vcm_src 0 1.8
@@ -33,6 +33,10 @@ cvclamp vclamp 0 10p
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 cvref vref 0 10p
+
+* Fixed feedback capacitor of the core at tt, 30 units with their wiring as extracted; the
+* benches skew it by cf_skew percent of this value.
+.param cfix=71.2f
 
 * photodiode junction, p+ on inn, n-well at VDD
 cpd inn vdd 0.5p
