@@ -31,7 +31,7 @@ ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+
 .control
 * Probe the gain at this corner with two integrations, 0 and one step, then set the step
 * so that seven steps span 1.42 V at OUT whatever the corner's capacitors.
-tran 20n 230u
+tran 20n 230u 0 200n
 meas tran probe_dark find v(out) at=113u
 meas tran probe_step find v(out) at=228u
 let volts_per_step = probe_dark - probe_step
@@ -41,7 +41,7 @@ alterparam step=$step_value
 reset
 
 * Run the eight integrations and read each held OUT after the sample switch opens
-tran 20n 922u
+tran 20n 922u 0 200n
 echo "charge_c out_v" > inl_points.txt
 let k = 0
 while k < 8
