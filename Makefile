@@ -4,6 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := ctia_core cds colbuf cal_isrc comparator lvlup bias
 CONFIG   := signoff/betsi.toml
 CF_SKEW  ?= 0
+PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 

@@ -133,13 +133,13 @@ C {lab_pin.sym} 1060 720 0 0 {name=l74 sig_type=std_logic lab=strobe_b}
 C {lab_pin.sym} 1100 750 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 720 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {tail to vss while strobe is low, so it starts each decision from the same level} 1120 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 720 0 0 {name=MS1 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 720 0 0 {name=MS1 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 690 0 1 {name=l77 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 720 0 0 {name=l78 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1460 750 0 1 {name=l79 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1460 720 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {latch pair, 20 um2 each; its offset is divided by the preamp gain} 1480 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MS2 w=20u l=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {latch pair, 4 um2 each: small, so its kickback into the preamp outputs stays below their swing, and its offset is divided by the preamp gain} 1480 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MS2 w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l81 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 960 0 0 {name=l82 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 20 990 0 1 {name=l83 sig_type=std_logic lab=a2}
@@ -317,3 +317,11 @@ C {sg13g2_pr/cap_cmim.sym} 2500 2500 0 0 {name=CREP w=25.7u l=25.7u m=1 model=ca
 C {lab_pin.sym} 2500 2470 0 1 {name=l900 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 2500 2530 0 1 {name=l901 sig_type=std_logic lab=vss}
 T {column replica, 1 pF: the replica output settles like OUT on its column line} 2540 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 2800 0 0 {name=CP1 w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2500 2770 0 1 {name=l902 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 2500 2830 0 1 {name=l903 sig_type=std_logic lab=vss}
+T {100 fF on each preamp output: the latch tail's rise from vss kicks p1 and p2 through the pair's gate capacitance, unequally when the inputs are far apart, and a large input read inverted without it} 2540 2840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 3100 0 0 {name=CP2 w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2500 3070 0 1 {name=l904 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 2500 3130 0 1 {name=l905 sig_type=std_logic lab=vss}
+T {same as CP1} 2540 3140 0 0 0.15 0.15 {}

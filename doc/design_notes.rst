@@ -110,3 +110,119 @@ The ``inl`` bench held the code at 12 and stepped the photocurrent to 1.42 nA. W
 corners' larger capacitors that spanned only 1.28 V, so the measurement refused to give a
 figure. The bench now probes the gain with two short integrations and sets the current step so
 that the eight points span 1.42 V at every corner.
+
+Run time of the channel bench
+-----------------------------
+
+A ``channel`` run took 13.5 minutes at tt (``signoff sim`` of ``channel`` at tt, with three
+other simulations sharing the machine), so 23 runs of it alone needed about 180 CPU-minutes.
+With ``.option acct`` on the first 20 us of the deck, 31 of 37 seconds went to loading the
+device models, at 2,736 time points. The clock's kit buffer was the cause: its internal edges,
+two per microsecond, forced short steps on the whole matrix. Feeding the clock source (2 ns
+edges, 50 Ohm) straight into the logic's input bridge cut the time points of those 20 us to
+960 and the load time by a factor of 2.4, and a 200 ns step limit took off a quarter more. The
+whole deck then ran in 3.5 minutes at tt under the same load, and the gain moved by 0.05 %
+(scratch copies of the deck at tt, not kept). No analog block sees the clock.
+
+Enable on a clock edge
+----------------------
+
+The same comparison moved cal_time from 108.0 to 109.0 us. EN rose at 2.5 us, on a rising
+clock edge, and without the buffer's delay the first synchroniser stage missed it by a
+nanosecond. The clock now rises at whole microseconds, and EN and INTEGRATE change at the half
+microsecond, so no edge of the array controller meets a clock edge.
+
+Sample pedestal that follows the level
+--------------------------------------
+
+With the level shifter driving the sample switch directly, its gate fell in about a
+nanosecond and half of the channel charge went to ``hold``. The pedestal was 20.7 mV at
+``x`` = 1.4 V and 35.0 mV at 0.13 V at ff_cold (scratch copies of ``cds_block`` at every corner,
+not kept), a slope of 1 % of the swing that calibration can't see, because it compares one level
+while the signal is a difference of two. A local inverter now turns the switch off through a
+1 uA bias unit onto about 10 fF, so the gate falls at about 60 V/us. The channel charge then
+flows back into ``x``, which carries Ccl, and what reaches ``hold`` is mostly the overlap
+feedthrough, which grows with ``x`` while the channel share shrinks with it. A 2.5 um square MIM
+on the gate balanced the two: the pedestal is 6.4 to 10.0 mV and changes by at most 1.7 mV over
+the swing at every corner (same decks, 1.5, 2.5 and 3.5 um tried).
+
+Operating point of the INL bench
+--------------------------------
+
+At ss_cold the ``inl`` deck's operating point in reset failed gmin and source stepping and fell
+back to a transient one (``inl`` at ss_cold). ``itl1=5000`` and ``gmin=1e-15``, as in the
+``loop`` deck, give a DC point by gmin stepping (an operating-point copy of the deck at
+ss_cold, not kept).
+
+Calibration reference settling during the search
+-------------------------------------------------
+
+The mirror gates of ``cal_isrc`` (two 13-device stacks and their cascodes, about 3.5 pF) were
+charged by the 40 nA diode alone, so the first trials at ff_hot took up to 4 % more charge
+and the search ended at code 24 with cf_skew = -15. The gates are now driven by a PMOS
+follower from the diode's drain. Three loads for the follower failed first, each in a scratch
+copy of ``cal_isrc_block`` at tt (not kept). Biased from ``vbp``, the follower had no current
+before EN, the stack pulled the pin to VDD, and 40 nA needed most of the search to bring it
+back (the current was 99.6 % low at the first trial). A fixed 0.5 uA sink from IBIAS slewed the
+gate at 0.14 V/us with the same result. An NMOS cascode that isolated the pin left 0.15 pF at
+the diode's drain, and the 13-device stack, which acts as an RC line with a 1.3 us time
+constant, made the loop ring with -12 deg of margin. The follower's load is now one more
+stack unit, diode-connected at the gate node, so it carries 13 times IREF (0.52 uA) and works
+from the moment VDD is up, and the pin's own 1 pF is the loop's dominant capacitor (a
+crossover near 25 kHz, 65 to 68 deg in a broken-loop copy of the bench). ``cal_isrc_block``
+from power-up is within 0.035 % of its settled current at the first trial at every corner.
+
+Comparator kickback read as memory
+----------------------------------
+
+The comparator read +1 mV low after -1 mV and after -100 mV at ff_hot, yet no internal node
+held the last decision. The strobe kicked both inputs up about 45 mV and the dummies then
+kicked them down about 360 mV, and the replica output, which carries a MIM of 0.9 pF at the
+fast cap corner, moved 2 mV more than OUT on its fixed 1 pF column line (``comparator_block``
+at ff_hot, traced). A PMOS preamplifier, on while the comparator is enabled, now takes the
+latch's kickback, so the inputs move about 6 mV together and 0.4 mV apart. The dummies and the
+done detector are gone, and every latch node is reset while the strobe is low. The first way
+of forcing the output latch low with ``en`` low, a lone PMOS on ``qb``, found the opposite
+state at tt and drew 256 uA; a series NMOS gated by ``en`` makes ``qb`` a three-input NAND, so
+the two never fight. The block bench needs ``itl1=5000`` for its operating point at ss_cold.
+
+Supply step in the transient benches
+------------------------------------
+
+With the new comparator and calibration source, ``channel`` at tt and ``cal_isrc_block`` at the
+fs crossing stopped with 'timestep too small' at node ``vdd`` 0.18 us into the run, while VDD
+stepped from zero through 1 Ohm onto 1 nF. The fixture and the block bench now ramp both
+supplies from zero over 1 us, and keep their DC values for operating points.
+
+Digital clock in the cosimulation
+---------------------------------
+
+A clock generated in the digital domain (``d_osc``) would have removed the breakpoints that now
+cost most of the ``channel`` time points, but the Icarus cosimulation stopped with 'time
+reversal' once the analog solver rejected a step after a clock event (a copy of the ``channel``
+deck at tt, not kept). The clock stays an analog pulse into the input bridge.
+
+Fixed capacitor from the extracted unit
+---------------------------------------
+
+The drawn array first extracted 86.0 fF for 35 fixed units at tt, where the schematic gives
+74.6 fF, and its bit steps were 2.57 fF a unit (``ctia_core_caps`` on the extracted core). Each
+unit's TopMetal1 strip coupled about 0.3 fF to its own bottom plate, where the bottom plate
+extends beyond the top plate. TopMetal1 can't shrink below 1.64 um (TM1.a) on a 1.14 um MIM
+(MIM.d), so the floor is near 0.14 fF a unit. The strips gave way to a TopVia2 on each unit's
+TopMetal1 pad and one TopMetal2 strip for each row, which leaves about 0.22 fF a unit. That
+wiring is matched, so it is counted as part of the unit (2.39 fF at tt), and the fixed part is
+now 30 units. The extracted fixed capacitor is 71.2 fF and code 12 gives 99.9 fF at tt; at cap
+wcs and +15 % skew the target lies near code 4, and at cap bcs and -15 % near code 20.
+
+Layout rules met in the core
+----------------------------
+
+A 1.14 um square MIM has 1.2996 um2, under the 1.30 um2 minimum (MIM.f), so the unit is drawn
+1.14 x 1.15 um in the layout and the schematic. HV devices with a gate contact on one side
+failed pSD.i and pSD.j, so their gates are contacted at both ends. The generator's gate-via pad
+on the 0.5 um PMOS switches broke M2.b against the source and drain Metal2, so the script draws
+those vias itself. Magic draws the rhigh body as PolyRes alone, so EXTBlock and nSD must cover
+the PolyRes and the poly heads (``layout/rhigh_marks.py``). A 1.9 um TopVia2 pad between the
+strips left a TopMetal1 notch (TM1.b). The gain bench of the core fell back to a transient
+operating point while ``vbn`` floated, so a 1 MOhm bench resistor holds it.

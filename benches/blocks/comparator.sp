@@ -38,21 +38,22 @@ cvref vref 0 10p
 
 * Step hold 0.1 us after each strobe falls, so OUT settles for 0.9 us on its column
 * line before the next strobe. Trials 0 to 13 pair each small input with a previous
-* decision of the other sign, small or large. Trials 14 to 34 climb from -5 to +5 mV.
+* decision of the other sign, small or large (-250 and +500 mV, the widest that the
+* channel's search gives). Trials 14 to 34 climb from -5 to +5 mV.
 .param settle=0.9u
 .param t1={first+1*period-settle} t2={first+2*period-settle} t3={first+3*period-settle}
 .param t4={first+4*period-settle} t5={first+5*period-settle} t6={first+6*period-settle}
 .param t7={first+7*period-settle} t8={first+8*period-settle} t9={first+9*period-settle}
 .param t10={first+10*period-settle} t11={first+11*period-settle} t12={first+12*period-settle}
 .param t13={first+13*period-settle} t14={first+14*period-settle}
-vhold hold_pwl 0 pwl(0 {vref-100m} {first-settle} {vref-100m} {first-settle+2n} {vref+2m}
+vhold hold_pwl 0 pwl(0 {vref-250m} {first-settle} {vref-250m} {first-settle+2n} {vref+2m}
 + {t1} {vref+2m} {t1+2n} {vref-2m} {t2} {vref-2m} {t2+2n} {vref+2m}
 + {t3} {vref+2m} {t3+2n} {vref-1m} {t4} {vref-1m} {t4+2n} {vref+1m}
-+ {t5} {vref+1m} {t5+2n} {vref-1m} {t6} {vref-1m} {t6+2n} {vref+100m}
-+ {t7} {vref+100m} {t7+2n} {vref-1m} {t8} {vref-1m} {t8+2n} {vref-100m}
-+ {t9} {vref-100m} {t9+2n} {vref+1m} {t10} {vref+1m} {t10+2n} {vref+100m}
-+ {t11} {vref+100m} {t11+2n} {vref-2m} {t12} {vref-2m} {t12+2n} {vref-100m}
-+ {t13} {vref-100m} {t13+2n} {vref+2m} {t14} {vref+2m} {t14+2n} {vref-5m})
++ {t5} {vref+1m} {t5+2n} {vref-1m} {t6} {vref-1m} {t6+2n} {vref+500m}
++ {t7} {vref+500m} {t7+2n} {vref-1m} {t8} {vref-1m} {t8+2n} {vref-250m}
++ {t9} {vref-250m} {t9+2n} {vref+1m} {t10} {vref+1m} {t10+2n} {vref+500m}
++ {t11} {vref+500m} {t11+2n} {vref-2m} {t12} {vref-2m} {t12+2n} {vref-250m}
++ {t13} {vref-250m} {t13+2n} {vref+2m} {t14} {vref+2m} {t14+2n} {vref-5m})
 bstair hold_src hold_pwl v=0.5m*min(20, floor(max(0, time-{t14})/{period}))
 rhold hold_src hold 10k
 chold hold 0 40f
