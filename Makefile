@@ -66,7 +66,7 @@ typical: netlists rtl build/layout/ctia_core.gds
 cal: netlists rtl build/layout/ctia_core.gds
 	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0
 
-# each leaf cell's block bench at the crossed corners, four runs at a time, outside CI
+# each leaf cell's block bench at the crossed corners, three runs at a time, outside CI
 CROSSED         := signoff/crossed/betsi_crossed.toml
 CROSSED_BENCHES := ctia_core_block cds_block colbuf_block cal_isrc_block bias_block lvlup_block comparator_block
 CROSSED_CORNERS := ss_cold_fastrc ff_hot_lowv ff_cold_slowrc ss_hot_highv fs sf
@@ -74,7 +74,7 @@ CROSSED_CORNERS := ss_cold_fastrc ff_hot_lowv ff_cold_slowrc ss_hot_highv fs sf
 crossed: netlists
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	    echo "$$bench $$corner"; done; done | \
-	    xargs -P 4 -n 2 sh -c 'signoff sim $(CROSSED) $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 \
+	    xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSED) $$0 --corner $$1 --samples 0 --out build/crossed/$$0-$$1 \
 	        > build/crossed-$$0-$$1.log 2>&1; grep -a "^$$0 $$1" build/crossed-$$0-$$1.log || echo "$$0 $$1: no figures, see build/crossed-$$0-$$1.log"'
 
 # everything from source, the own tests, then sign-off on every configuration

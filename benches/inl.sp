@@ -24,14 +24,14 @@ ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+
 + {5*period} {4*step} {5*period+e} {5*step} {6*period} {5*step} {6*period+e} {6*step}
 + {7*period} {6*step} {7*period+e} {7*step})
 
-* The operating point in reset needs more Newton iterations than the default at the slow
-* corners; without them ngspice falls back to a transient operating point.
-.option itl1=5000 gmin=1e-15
-
 .control
 * Probe the gain at this corner with two integrations, 0 and one step, then set the step
 * so that seven steps span 1.42 V at OUT whatever the corner's capacitors.
-tran 20n 230u 0 200n
+* Start both runs from zero, as the channel does: the latches and the calibration source's
+* follower give the operating point more than one solution, and ngspice fell back to a
+* transient one at three corners. The supplies ramp in 1 us and the channel settles in
+* reset for 9 us before the first integration.
+tran 20n 230u 0 200n uic
 meas tran probe_dark find v(out) at=113u
 meas tran probe_step find v(out) at=228u
 let volts_per_step = probe_dark - probe_step
@@ -41,7 +41,7 @@ alterparam step=$step_value
 reset
 
 * Run the eight integrations and read each held OUT after the sample switch opens
-tran 20n 922u 0 200n
+tran 20n 922u 0 200n uic
 echo "charge_c out_v" > inl_points.txt
 let k = 0
 while k < 8

@@ -151,8 +151,12 @@ Operating point of the INL bench
 
 At ss_cold the ``inl`` deck's operating point in reset failed gmin and source stepping and fell
 back to a transient one (``inl`` at ss_cold). ``itl1=5000`` and ``gmin=1e-15``, as in the
-``loop`` deck, give a DC point by gmin stepping (an operating-point copy of the deck at
-ss_cold, not kept).
+``loop`` deck, gave a DC point in an operating-point copy of the deck, but in the whole deck
+the fallback came back at tt, ss_cold and ff_cold once the new comparator and calibration
+source were in (``signoff run`` of the configuration). The latches and the follower loop of the
+calibration source give the operating point more than one solution. Both of the bench's runs
+now start from zero, as ``channel`` does, with the supplies ramped in 1 us and 9 us of reset
+before the first integration.
 
 Calibration reference settling during the search
 -------------------------------------------------

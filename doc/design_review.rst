@@ -188,6 +188,6 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        spectrum and never read its column names.
      - serious
      - The phase is tracked continuously from the lowest frequency, which must be within
-       90 deg of zero, and a loop gain with no imaginary part is refused. The noise script
+       150 deg of zero, and a loop gain with no imaginary part is refused. The noise script
        refuses an all-zero spectrum and any column but frequency and an output noise density.
      - ``make test-meas`` (cases pm-2.7, pm-3.8, pm-3.9, noise-2.9 and noise-2.10).

@@ -2,9 +2,10 @@ BETSI calibration source, power-up, output current and compliance
 
 .param vdd=3.3
 
-* Supply ramped from zero over 1 us, with the fixture's source resistance. A step through
-* 1 Ohm onto 1 nF stalled ngspice at the fs corner 0.18 us in.
-vvdd vdd_src 0 dc {vdd} pwl(0 0 1u {vdd})
+* Supply ramped from zero over 5 us, with the fixture's source resistance. A step through
+* 1 Ohm onto 1 nF stalled ngspice 0.18 us in at the fs corner, and a 1 us ramp 0.77 us in
+* at ss_cold.
+vvdd vdd_src 0 dc {vdd} pwl(0 0 5u {vdd})
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
 

@@ -77,7 +77,7 @@ xload dout_buf dout vlogic 0 sg13g2_buf_1
 .control
 echo "comparator: 14 paired trials, then a staircase from -5 to +5 mV"
 let t_end = first + 35 * period
-tran 10n $&t_end
+tran 10n $&t_end 0 100n
 
 * average the supply current with en low before the first strobe and after the last, and high
 let t_off = en_off + 0.05e-6

@@ -24,7 +24,9 @@ if {![llength [lsearch -all -inline -not -real [lmap row $rows {lindex $row 2}] 
     meas::fail "$path has no imaginary part at any frequency"
 }
 
-# Convert to log magnitude and phase, tracked continuously from the lowest frequency
+# Convert to log magnitude and phase, tracked continuously from the lowest frequency. An
+# integrating loop may start past -90 deg, but one that starts near 180 deg is positive
+# feedback.
 set degrees [expr {180.0 / acos(-1.0)}]
 set points {}
 set previous ""
@@ -37,7 +39,7 @@ foreach row $rows {
     set phase [expr {atan2($imaginary, $real) * $degrees}]
     if {$previous ne ""} {
         set phase [expr {$phase + 360.0 * round(($previous - $phase) / 360.0)}]
-    } elseif {abs($phase) >= 90.0} {
+    } elseif {abs($phase) >= 150.0} {
         meas::fail [format "%s starts at a phase of %.1f deg, which is no negative feedback loop" \
             $path $phase]
     }

@@ -11,7 +11,7 @@ blocks are sg13_hv MOS at 3.3 V and the logic is sg13g2_stdcell at 1.2 V.
 ```
  IREF ->[cal_isrc]--+                       VCLAMP                 VREF
                     |   +--[trim 0..31]--+    |                      |
- photodiode ---- inn+---+--[Cf 74.6 fF]--+  [clamp]                  |
+ photodiode ---- inn+---+--[Cf 71 fF]----+  [clamp]                  |
  (bench model)      |   +---[rst]--------+    |                      |
           VCM --(+)[OTA]------------- octa --||-- x --[sample]-- hold --[colbuf]-- OUT --[comparator]-- cmp
                                            Ccl            Csh                       (replica follower on VREF,
@@ -19,8 +19,10 @@ blocks are sg13_hv MOS at 3.3 V and the logic is sg13g2_stdcell at 1.2 V.
  CLK, EN, INTEGRATE ->[betsi_ctrl, 1.2 V]-> lvlup x12 -> rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim[4:0]
 ```
 
-This is the first cut: every block is on transistors as a schematic, and the core is not drawn
-yet. What is not built or not met stands in `signoff/pending`, which every test run prints.
+Every block is on transistors. The core (the OTA with its feedback and trim MIMs in one
+common-centroid array) is drawn in Magic and signed off on its own, and the channel benches
+simulate its extracted netlist; the other blocks are schematics. What is not built or not met
+stands in `signoff/pending`, which every test run prints.
 
 ## Results
 
@@ -49,11 +51,12 @@ and flow rows have no bench yet.
 
 ## Use
 
-You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Tcl) and the IHP
+You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Magic, Netgen,
+KLayout, Tcl), a Python with the klayout module (`$PYTHON_EXE`, else `python3`) and the IHP
 SG13G2 PDK under `$PDK_ROOT`. You also need `signoff`, the sign-off command of this kind of
 machine: `make test` runs it on every configuration in `signoff/`, and only a run whose last
-line is `SIGNOFF PASS` is signed off. Until the pending list is empty the last line is
-`SIGNOFF OPEN`.
+line is `SIGNOFF PASS` is signed off. Until the pending list is empty the last line of the
+channel's run is `SIGNOFF OPEN`.
 
 ```
 make typical      # build, then the whole channel at typical: calibration, then integrations
@@ -66,11 +69,14 @@ make test         # build, the own tests, then signoff run on every configuratio
 |---|---|
 | `make typical` | the `channel` bench at tt with the fixed capacitor nominal; prints the code, cal_time_us and gain_error_pct |
 | `make cal CF_SKEW=-15` | the same with the fixed feedback capacitor off by CF_SKEW percent |
+| `make layout` | draws the core with `layout/ctia_core.tcl` in Magic, then DRC, LVS and extraction through `signoff` |
+| `make picture` | redraws `doc/ctia_core_layout.png` from the drawn core |
 | `make netlists` | netlists `cells/*.sch` with xschem into `build/cells/` |
 | `make rtl` | compiles the control logic for ngspice's d_cosim into `build/ctrl/` |
 | `make test-rtl` | the self-checking Icarus testbench of `betsi_ctrl` |
 | `make test-meas` | the Tcl tests of the measurement scripts |
-| `make test` | all of the above, then `signoff run` and the pending list |
+| `make crossed` | each leaf cell's block bench at six crossed corners (`signoff/crossed/`), outside CI |
+| `make test` | all of the above but `picture` and `crossed`, then `signoff run` and the pending list |
 
 To run one bench at one corner while you work, use
 `signoff sim signoff/betsi.toml BENCH --corner tt`.
@@ -82,23 +88,24 @@ To run one bench at one corner while you work, use
 | `vdd`, `vss` | 3.0 to 3.6 V | analog supply |
 | `vlogic` | 1.08 to 1.32 V | logic supply of the level shifters and the comparator output |
 | `ibias` | 1 uA, pushed in | bias reference; every bias current is mirrored from it |
-| `iref` | 40 nA, drawn out | calibration reference; it must flow whenever VDD is up |
+| `iref` | 40 nA, drawn out, pin at 1.2 to 2.2 V | calibration reference; it must flow whenever VDD is up |
 | `vcm`, `vclamp`, `vref` | 1.8 V, 1.5 V, 0.293 V | summing-node level, CDS clamp level, comparator reference |
 | `inn` | | photodiode anode (p+ in an n-well at VDD) |
-| `out` | 0.8 to 2.2 V | column output, falling with charge |
+| `out` | 0.8 to 2.3 V | column output, falling with charge |
 | `*_lv` | VLOGIC | control inputs from `betsi_ctrl`: rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim4 to trim0 |
 | `cmp` | VLOGIC | comparator decision, 1 when OUT is above the replica of VREF |
 
-VREF is one value at every corner: VCLAMP - 1.2 V / g_sf + half a trim step, less the sample
-pedestal at the compare level (g_sf = 0.999, half step 12.8 mV, pedestal 19 mV in `cds_block`
-at tt). In the channel the pedestal at the compare is nearer 7 mV and the calibrated gain at tt
-sits 0.7 to 1.9 % high (`channel` at tt), so VREF is about 15 mV above the centre of the
-rounding; centring it is the first step towards the stretch row.
+VREF is one value at every corner. It starts from VCLAMP - 1.2 V / g_sf plus half a trim step,
+less the sample pedestal at the compare level (g_sf = 0.999, half step 14.5 mV, pedestal
+8.5 mV in `cds_block` at tt), and was then centred on the codes that `channel` measures at tt
+with the three skews, which moved it down by 12 mV.
 
 The photocurrent and the calibration current both flow into `inn`, so the CTIA output starts at
 VCM after reset and falls. The array controller must keep the excitation off and the photodiode
 current at or below 50 pA from EN until `cal_done` rises, because the photocurrent adds to the
-120 fC reference charge during the search; the `channel` bench calibrates at that limit.
+120 fC reference charge during the search; the `channel` bench calibrates at that limit. EN may
+come as soon as 2.5 us after VDD: the calibration source's gate is driven by a follower that
+works from the moment VDD is up, and it has settled to 0.04 % by the first trial.
 
 ## Sequence
 
@@ -112,49 +119,70 @@ resets the logic at once.
 | release reset | 1 | 0 1 1 0 0 |
 | release clamp | 1 | 0 0 1 0 0 |
 | calibration charge | 3 | 0 0 1 1 0 |
-| settle | 3 | 0 0 1 0 0 |
+| settle | 6 | 0 0 1 0 0 |
 | open the sample switch | 1 | 0 0 0 0 0 |
 | compare | 1 | 0 0 0 0 1 |
 | keep or clear the bit | 1 | 0 0 0 0 0 |
 
-The trim bits change only while reset is closed. Calibration ends 107 cycles after the
-synchronised EN. An integration then follows INTEGRATE: reset is released on the first edge
-that sees it high and the clamp opens one edge later; the sample switch opens one edge after the
-first edge that sees it low, and reset and clamp close one edge after that. T_int is therefore
-exactly the number of cycles that INTEGRATE was seen high. INTEGRATE must stay low for at least
-six cycles between integrations to give the integrator the same four-cycle reset as the search.
+The trim bits change only while reset is closed. A search step is 18 cycles, and calibration
+ends 122 cycles after the synchronised EN (123.5 us after EN in `channel`). An integration then
+follows INTEGRATE: reset is released on the first edge that sees it high and the clamp opens
+one edge later; the sample switch opens one edge after the first edge that sees it low, and
+reset and clamp close one edge after that. T_int is therefore exactly the number of cycles that
+INTEGRATE was seen high. INTEGRATE must stay low for at least six cycles between integrations
+to give the integrator the same four-cycle reset as the search. EN and INTEGRATE should change
+between rising clock edges; the benches change them at the half cycle.
+
+The sample switch turns off slowly, in about 50 ns: a local inverter pulls its gate down through
+a 1 uA bias unit onto about 10 fF. Its channel charge then flows back into `x`, and the
+pedestal on `hold` is 6 to 10 mV and changes by at most 2.3 mV over the swing at every corner,
+crossed corners included (`cds_block`). T_int is measured to the fall of that gate.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/*.sch` | leaf cells: `ctia_core`, `cds`, `colbuf`, `cal_isrc`, `comparator`, `lvlup`, `bias` |
-| `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads |
+| `layout/` | `ctia_core.tcl`, the Magic script that draws the core, and the scripts that mark its resistor and draw its picture |
+| `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads of the blocks that are not drawn |
 | `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | the transistor benches, their fixture, and `blocks/` for each leaf cell |
 | `benches/meas/` | measurement scripts in Tcl |
-| `signoff/` | the locked limits, the configuration, and the pending list |
+| `signoff/` | the locked limits, the channel's configuration, the core's (`core.toml`), the crossed corners (`crossed/`) and the pending list |
 | `tests/` | Tcl tests of the measurements, the logic testbench, and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the crossed-corner runs and the picture of the core |
 
 ## Verification
 
 `signoff run signoff/betsi.toml` runs every bench at the five corners of the limits file (tt,
 ss_cold, ss_hot, ff_cold, ff_hot), the `channel` bench also with the fixed capacitor skewed by
--15 and +15 % and in eight seeded mismatch samples at tt, and the planted faults. The noise
-figure is an estimate from .noise, because ngspice has no periodic noise analysis: the CTIA's
-output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
-the track-mode noise of `hold` is added. The logic in `channel` and `power` runs in Icarus
-through d_cosim, so the power figure does not hold the logic's supply current.
+-15 and +15 % and in eight seeded mismatch samples at tt, and the planted fault. The core
+(`ctia_core`) is simulated as extracted from its layout, with its own wiring; the other cells
+are schematics with estimated wire loads. The noise figure is an estimate from .noise, because
+ngspice has no periodic noise analysis: the CTIA's output noise in integration is weighted by
+the CDS transfer 4 sin^2(pi f T) with T = 1 ms, the track-mode noise of `hold` is added, and the
+dark current's shot noise enters as a resistor of 2kT/(qI) from `inn` to VCM. The logic in
+`channel` and `power` runs in Icarus through d_cosim, so the power figure does not hold the
+logic's supply current.
+
+`signoff run signoff/core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an
+LVS match of the extracted layout against `cells/ctia_core.sch`, and the OTA's DC gain on the
+extracted netlist. Its planted fault wires one trim unit to the wrong bit in the layout script,
+which LVS must catch.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `channel` | enable, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us |
+| `channel` | enable 2.5 us after VDD, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
 | `power` | calibration, then one integration; both supplies, the bias reference included | power_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
-| `noise` | .noise in integration and in track mode | noise_mv, out_op_v |
+| `noise` | .noise in integration and in track mode, with the calibration source on `inn` | noise_mv, out_op_v |
 | `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31 | pm_reset_deg, pm_int_deg, out_op_v |
+| `cal_isrc_block` | the calibration source from power-up, EN 2.5 us after VDD, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na |
+| `comparator_block` | the comparator strobed as in the channel: 1 and 2 mV after decisions of the other sign, small, -250 mV or +500 mV, then a 0.5 mV staircase | wrong_decisions (row `comparator_memory`), offset_mv |
+| `ctia_core_gain` (core) | the OTA's open-loop DC gain, in reset, on the extracted core | gain_db (row `ota_gain`, at least 70 dB) |
 
-The planted fault `tests/faults/miller_on_diode_node.patch` returns the OTA's Miller branch to
-the wrong node of the first stage; `loop` must then fail its phase margin row.
+The rows `reference_settled` and `comparator_memory` are the project's own, beside the locked
+rows. The planted fault `tests/faults/miller_on_diode_node.patch` returns the OTA's Miller
+branch to the mirror's diode node in both the schematic and the layout script, so that LVS
+still matches; `loop` must then fail its phase margin row.
