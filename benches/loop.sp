@@ -59,13 +59,14 @@ cw_x x 0 5f
 cw_hold hold 0 3f
 
 * Hold the integrating loop and the open clamp at their levels with noiseless bench
-* resistors, far below the loop's band.
-rdc octa inn 100g noisy=0
+* resistors, far below the loop's band. 1 GOhm puts the zero near 1 kHz, two decades below
+* the crossover in integration; with 100 GOhm the operating point failed at ss_cold.
+rdc octa inn 1g noisy=0
 rx x vclamp 10g noisy=0
 
-* A loop closed only by 100 GOhm needs more Newton iterations and a smaller gmin than the
-* defaults at the slow corners; without them ngspice falls back to a transient point,
-* which is no DC point for a 10 ms time constant.
+* A loop closed only by a bench resistor needs more Newton iterations and a smaller gmin
+* than the defaults at the slow corners; without them ngspice falls back to a transient
+* point, which is no DC point for a loop with a millisecond time constant.
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
 .option itl1=5000 gmin=1e-15
 

@@ -41,18 +41,6 @@ xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p
 
-* calibration source on inn, off and steered to VCM, with its reference flowing
-iiref iref 0 40n
-riref iref 0 1t
-ciref iref 0 1p
-vcal_on cal_on 0 0
-vcal_onb cal_on_b 0 {vdd}
-xcal iref inn vcm cal_on cal_on_b vdd 0 cal_isrc
-
-* The calibration source's follower loop also has a state with no current. A 1 POhm shunt
-* on every node lets gmin stepping find the working one; it draws 2 fA from inn.
-.option rshunt=1e15
-
 * estimated wire loads of the CDS, as in the channel
 cw_x x 0 5f
 cw_hold hold 0 3f

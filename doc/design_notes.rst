@@ -155,8 +155,8 @@ back to a transient one (``inl`` at ss_cold). ``itl1=5000`` and ``gmin=1e-15``, 
 the fallback came back at tt, ss_cold and ff_cold once the new comparator and calibration
 source were in (``signoff run`` of the configuration). The latches and the follower loop of the
 calibration source give the operating point more than one solution. Both of the bench's runs
-now start from zero, as ``channel`` does, with the supplies ramped in 1 us and 9 us of reset
-before the first integration.
+now start from zero, as ``channel`` does, with the supplies ramped in 5 us and 5 us more of
+reset before the first integration.
 
 Calibration reference settling during the search
 -------------------------------------------------
@@ -190,13 +190,31 @@ of forcing the output latch low with ``en`` low, a lone PMOS on ``qb``, found th
 state at tt and drew 256 uA; a series NMOS gated by ``en`` makes ``qb`` a three-input NAND, so
 the two never fight. The block bench needs ``itl1=5000`` for its operating point at ss_cold.
 
+Large inputs read inverted
+--------------------------
+
+The first whole run with the preamplified comparator ended the search at code 0 at ff_hot with
+the fixed capacitor nominal, a gain error of 49 % (``signoff run`` of the configuration). From
+the second trial on, OUT was 214 to 500 mV below the replica output and every decision read it
+as above. At the strobe the latch tail rises from vss and kicks both preamplifier outputs
+through the latch pair's gate capacitance, and unequally, because the pair's two devices are in
+different states when the inputs are far apart. The kick moved one output 242 mV and the other
+91 mV, more than the 137 mV that the preamplifier held between them (a traced copy of the
+``channel`` deck at ff_hot, not kept). The block bench had only checked 100 mV. The latch pair is
+now 4 um wide instead of 20 um, and each preamplifier output carries 100 fF, so the kick stays
+well below the swing. The block bench now judges -250 and +500 mV, the widest inputs of a search,
+and reads two of its trials wrong with the earlier cell at ff_hot and none with the new one
+(``comparator_block`` at ff_hot).
+
 Supply step in the transient benches
 ------------------------------------
 
 With the new comparator and calibration source, ``channel`` at tt and ``cal_isrc_block`` at the
 fs crossing stopped with 'timestep too small' at node ``vdd`` 0.18 us into the run, while VDD
-stepped from zero through 1 Ohm onto 1 nF. The fixture and the block bench now ramp both
-supplies from zero over 1 us, and keep their DC values for operating points.
+stepped from zero through 1 Ohm onto 1 nF. A 1 us ramp still stalled ``cal_isrc_block`` and
+``pretrim`` at ss_cold 0.6 to 0.8 us in (``signoff run`` of the configuration). The fixture and
+the block bench now ramp both supplies over 5 us and keep their DC values for operating points,
+and ``channel`` and ``power`` enable the channel 2.5 us after VDD is up, at 7.5 us.
 
 Digital clock in the cosimulation
 ---------------------------------
@@ -230,3 +248,17 @@ those vias itself. Magic draws the rhigh body as PolyRes alone, so EXTBlock and 
 the PolyRes and the poly heads (``layout/rhigh_marks.py``). A 1.9 um TopVia2 pad between the
 strips left a TopMetal1 notch (TM1.b). The gain bench of the core fell back to a transient
 operating point while ``vbn`` floated, so a 1 MOhm bench resistor holds it.
+
+Operating points with the calibration source
+--------------------------------------------
+
+The calibration source's follower loop also has a state with no current, and once the source
+sat on ``inn`` in the ``loop`` and ``noise`` decks their operating points failed: ``loop`` in
+integration at ss_cold and ss_hot, and ``noise`` at tt, where the transient fallback left the
+CTIA output at 7 mV (``signoff run`` of the configuration). Nodesets near the working levels did
+not help. A 1 POhm shunt on every node (2 fA from ``inn``) let gmin stepping find the working
+state in ``loop``; in ``noise`` it did not, so that deck leaves the source out. With the Miller
+fault planted, ``loop``'s operating point in integration still failed at ss_cold with 100 GOhm
+from the CTIA output to ``inn``; 1 GOhm, whose zero lies two decades below the crossover,
+converges with and without the fault and moves the margin in integration by under 1 deg
+(``loop`` at ss_cold and ff_hot, and a copy of the faulted deck at ss_cold).

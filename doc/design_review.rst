@@ -57,9 +57,11 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - The integration-mode ``loop`` and ``noise`` benches had no DC path from ``out`` to
        ``inn``, so the OTA sat saturated.
      - serious
-     - A noiseless 100 GOhm bench resistor from the CTIA output to ``inn`` in those two decks;
-       each fails when the output sits more than 0.2 V from VCM, or when the operating point
-       falls back to a transient one.
+     - A noiseless bench resistor from the CTIA output to ``inn`` in those two decks, 100 GOhm
+       in ``noise`` and 1 GOhm in ``loop`` (its zero near 1 kHz, two decades below the
+       crossover), where 100 GOhm failed the operating point at ss_cold; each fails when the
+       output sits more than 0.2 V from VCM, or when the operating point falls back to a
+       transient one.
      - ``loop`` and ``noise`` print out_op_v; the planted compensation fault fails ``loop``.
    * - R7
      - VREF was moved by 12 mV without a sign, and the rounding and comparator errors summed
@@ -70,9 +72,9 @@ test belongs to a part that is not built yet says so; such parts are on the pend
    * - R8
      - With 36 fixed units the target at cap wcs and +15 % sat 0.26 of a step above code 0.
      - minor
-     - 35 fixed units (74.6 fF); code 12 gives 100.2 fF.
-     - ``channel`` code at the slow corners with cf_skew = +15. The extraction of the drawn core
-       is not built yet.
+     - 35 fixed units in the plan; with the drawn core's wiring counted in each unit, 30 fixed
+       units (71.2 fF extracted at tt), and code 12 gives 99.9 fF (see C2).
+     - ``channel`` code at the slow corners with cf_skew = +15, on the extracted core.
    * - R9
      - A 1.4 V swing at OUT needs the CTIA output down to 0.23 V from VCM = 1.7 V.
      - minor
@@ -96,9 +98,13 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - The wiring of 35 fixed units adds about 10 fF between ``inn`` and ``out`` outside the
        MIMs, beyond the 0.5 fF allowed, so the trim range runs out at cap wcs and +15 %.
      - serious
-     - Not built yet. The drawn core must take its wiring into the unit capacitance, and the
-       number of fixed units and VREF's half step must follow the extracted trim step.
-     - Pending with the drawn core and its extraction.
+     - The drawn core's wiring is matched, about 0.22 fF a unit, so it is counted as part of
+       the unit (2.39 fF at tt, extracted). The fixed part is 30 units, 71.2 fF extracted at tt,
+       so code 12 gives 99.9 fF, and VREF's half step is 14.5 mV. The inn-to-out capacitance
+       beyond the units' own wiring is near zero, within the 0.5 fF.
+     - ``ctia_core_caps`` of ``signoff/core.toml`` (extracted fixed capacitance and bit steps);
+       ``channel`` codes at cap wcs with +15 % (3 at ss_cold and ss_hot) and at cap bcs with
+       -15 % (19 at ff_cold and ff_hot).
    * - C3
      - An INL bench with the sample switch closed misses the signal dependence of the pedestal.
      - serious
@@ -118,10 +124,10 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - The only configuration simulates the schematic core, so the rows for the extracted core
        pass without it, and nothing holds the core to DRC and LVS.
      - serious
-     - Not built yet. A configuration of kind analog for ``ctia_core`` with DRC, LVS and
-       extraction comes with the drawn core, and ``channel`` and ``noise`` then simulate its
-       extracted netlist.
-     - Pending: the rows gain_error and noise stay listed until they run on the extracted core.
+     - ``signoff/core.toml`` (kind analog) holds ``ctia_core`` to zero DRC errors, an LVS match
+       and its OTA's DC gain on the extracted netlist, and ``signoff/betsi.toml`` gives the core
+       its layout, so every channel bench simulates the extracted core.
+     - ``signoff run signoff/core.toml``; ``channel`` and ``noise`` on the extracted core.
    * - R11
      - The calibration reference was still settling during the search. Its 3.5 pF gate node
        was charged by the 40 nA diode alone (about 17 us), so at ff_hot with cf_skew = -15 the
@@ -156,9 +162,12 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - serious
      - The cause was unequal kickback onto OUT and the replica output. A preamplifier that is
        on while the comparator is enabled takes the latch's kickback, the dummies and the done
-       detector are gone, and every latch node is reset while the strobe is low.
-     - ``comparator_block`` at every corner (both orders at 1 and 2 mV, after 100 mV of either
-       sign, and a 0.5 mV staircase), as the row ``comparator_memory``.
+       detector are gone, and every latch node is reset while the strobe is low. A small latch
+       pair and 100 fF on each preamplifier output keep the kick below the preamplifier's swing,
+       so large inputs are read right too.
+     - ``comparator_block`` at every corner (both orders at 1 and 2 mV, after -250 or +500 mV,
+       those large inputs themselves, and a 0.5 mV staircase), as the row
+       ``comparator_memory``.
    * - R15
      - EN and INTEGRATE changed exactly on rising clock edges, so each run resolved a race in
        the cosimulation.
@@ -171,16 +180,20 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        mismatched as one device.
      - minor
      - Every unit of the feedback and trim array, the OTA's tail, mirror and load units, the
-       comparator's pairs and its replica's load are separate instances, as drawn.
+       comparator's pairs, its replica's load and the column buffer's load are separate
+       instances, as drawn.
      - ``gain_error_mismatch`` (8 seeded samples at tt).
    * - R17
      - The ``noise`` and ``loop`` decks left out the wire loads and the calibration source,
        ``noise`` left out the dark current's shot noise, and ``inl`` reached its operating
        point only by the transient fallback.
      - minor
-     - Both decks carry the CDS wire loads and the extracted core, ``noise`` adds 2qI of the
-       dark current as a resistor of 2kT/(qI) from ``inn`` to VCM, and ``inl`` takes its
-       operating point with more Newton iterations.
+     - Both decks carry the CDS wire loads and the extracted core, ``loop`` carries the
+       calibration source (off), ``noise`` adds 2qI of the dark current as a resistor of
+       2kT/(qI) from ``inn`` to VCM, and ``inl`` starts from zero as ``channel`` does. The
+       ``noise`` deck leaves the calibration source out: its follower loop has a state with no
+       current, and with it the deck's operating point failed at tt. Off, the source loads
+       ``inn`` with the drain of one 0.5 um switch beside the 0.5 pF photodiode.
      - ``noise``, ``loop`` and ``inl`` at every corner.
    * - R18
      - ``phase_margin.tcl`` folded the margin, so a phase past -360 deg read as a large

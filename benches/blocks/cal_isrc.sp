@@ -26,8 +26,8 @@ xcal iref inn dump on on_b vdd 0 cal_isrc
 .control
 save i(vinn) i(vvdd) v(vdd) v(iref) v(xcal.g)
 
-* power-up from zero: EN comes 2.5 us after VDD, the first calibration charge starts at
-* 42 us, and the search lasts until 126 us
+* power-up from zero: the first calibration charge starts at 42 us, 37 us after VDD is up,
+* where the channel's starts 42 us after, and the search lasts until 126 us
 tran 20n 200u 0 200n uic
 meas tran first_trial find i(vinn) at=42u
 meas tran settled avg i(vinn) from=127u to=129.9u

@@ -1,11 +1,12 @@
 * BETSI bench fixture
 
-* Supplies with their source resistance, ramped from zero over 1 us in a transient that
-* starts from zero. A step through 1 Ohm onto 1 nF stalled ngspice 0.18 us in.
-vvdd vdd_src 0 dc {vdd} pwl(0 0 1u {vdd})
+* Supplies with their source resistance, ramped from zero over 5 us in a transient that
+* starts from zero. A step through 1 Ohm onto 1 nF stalled ngspice 0.18 us in, and a 1 us
+* ramp 0.6 us in at ss_cold.
+vvdd vdd_src 0 dc {vdd} pwl(0 0 5u {vdd})
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
-vvlogic vlogic_src 0 dc {vlogic} pwl(0 0 1u {vlogic})
+vvlogic vlogic_src 0 dc {vlogic} pwl(0 0 5u {vlogic})
 rvlogic vlogic_src vlogic 1
 cvlogic vlogic 0 1n
 

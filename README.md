@@ -172,13 +172,13 @@ which LVS must catch.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `channel` | enable 2.5 us after VDD, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
+| `channel` | supplies ramped in 5 us, enable 2.5 us after VDD is up, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
 | `power` | calibration, then one integration; both supplies, the bias reference included | power_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
-| `noise` | .noise in integration and in track mode, with the calibration source on `inn` | noise_mv, out_op_v |
-| `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31 | pm_reset_deg, pm_int_deg, out_op_v |
-| `cal_isrc_block` | the calibration source from power-up, EN 2.5 us after VDD, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na |
+| `noise` | .noise in integration and in track mode, with the dark current's shot noise | noise_mv, out_op_v |
+| `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31, with the calibration source on `inn` | pm_reset_deg, pm_int_deg, out_op_v |
+| `cal_isrc_block` | the calibration source from power-up (supply ramped in 5 us), read at the first trial, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na |
 | `comparator_block` | the comparator strobed as in the channel: 1 and 2 mV after decisions of the other sign, small, -250 mV or +500 mV, then a 0.5 mV staircase | wrong_decisions (row `comparator_memory`), offset_mv |
 | `ctia_core_gain` (core) | the OTA's open-loop DC gain, in reset, on the extracted core | gain_db (row `ota_gain`, at least 70 dB) |
 
