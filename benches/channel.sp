@@ -12,24 +12,23 @@ xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 * fixed feedback capacitor error, cf_skew percent of its nominal value
 cskew inn xchan.octa {cf_skew*0.01*cfix}
 
-* array controller: enable 2.5 us after VDD is up, and edges mid-cycle, between rising
-* clock edges
-ven en_src 0 pwl(0 0 7.5u 0 7.502u {vlogic})
-vint integrate_src 0 pwl(0 0 162.5u 0 162.502u {vlogic} 262.5u {vlogic} 262.502u 0
-+ 296.5u 0 296.502u {vlogic} 396.5u {vlogic} 396.502u 0)
+* array controller: enable and integrate change mid-cycle, between rising clock edges
+ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
+vint integrate_src 0 pwl(0 0 157.5u 0 157.502u {vlogic} 257.5u {vlogic} 257.502u 0
++ 291.5u 0 291.502u {vlogic} 391.5u {vlogic} 391.502u 0)
 
-* light: up to 50 pA is allowed until calibration ends at 131 us; excitation pulses end at
-* 143 and 277 us, with a background decaying after each, and 1 nA of fluorescence in the
+* light: up to 50 pA is allowed until calibration ends at 126 us; excitation pulses end at
+* 138 and 272 us, with a background decaying after each, and 1 nA of fluorescence in the
 * first window
 .param ibg=10n taubg=2u isig=1n
-bbg vdd inn i={ibg}*((time>=133u && time<143u) ? 1 : (time>=143u && time<267u) ? exp(-(time-143u)/{taubg})
-+ : (time>=267u && time<277u) ? 1 : (time>=277u) ? exp(-(time-277u)/{taubg}) : 0)
-ilight vdd inn pwl(0 50p 132u 50p 133u 0 153u 0 155u {isig} 271u {isig} 273u 0)
+bbg vdd inn i={ibg}*((time>=128u && time<138u) ? 1 : (time>=138u && time<262u) ? exp(-(time-138u)/{taubg})
++ : (time>=262u && time<272u) ? 1 : (time>=272u) ? exp(-(time-272u)/{taubg}) : 0)
+ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
 * bias is off and whose summing node floats. A 200 ns step limit moves the gain by less
 * than 0.05 % against 20 ns.
-.tran 20n 405u 0 200n uic
+.tran 20n 400u 0 200n uic
 .save v(en) v(cal_done) v(out) v(xchan.octa) v(xchan.clamp) v(xchan.xcds.gate)
 + v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)
 
@@ -37,26 +36,26 @@ ilight vdd inn pwl(0 50p 132u 50p 133u 0 153u 0 155u {isig} 271u {isig} 273u 0)
 .meas tran t_en when v(en)='vlogic/2' rise=1
 .meas tran t_done when v(cal_done)='vlogic/2' rise=1
 .meas tran cal_time_us param='(t_done-t_en)*1e6'
-.meas tran b4 find v(xchan.trim4) at=145u
-.meas tran b3 find v(xchan.trim3) at=145u
-.meas tran b2 find v(xchan.trim2) at=145u
-.meas tran b1 find v(xchan.trim1) at=145u
-.meas tran b0 find v(xchan.trim0) at=145u
+.meas tran b4 find v(xchan.trim4) at=140u
+.meas tran b3 find v(xchan.trim3) at=140u
+.meas tran b2 find v(xchan.trim2) at=140u
+.meas tran b1 find v(xchan.trim1) at=140u
+.meas tran b0 find v(xchan.trim0) at=140u
 .meas tran code param='16*(b4>vdd/2)+8*(b3>vdd/2)+4*(b2>vdd/2)+2*(b1>vdd/2)+(b0>vdd/2)'
 
-* Step still settling at the last trial, whose sample opens at 128 us: the change at the
+* Step still settling at the last trial, whose sample opens at 123 us: the change at the
 * CTIA output over the next 2 us. The 50 pA of light allowed during calibration adds about
 * 1 mV of its own over that time.
-.meas tran octa_trial find v(xchan.octa) at=128.1u
-.meas tran octa_later find v(xchan.octa) at=130.1u
+.meas tran octa_trial find v(xchan.octa) at=123.1u
+.meas tran octa_later find v(xchan.octa) at=125.1u
 .meas tran settle_mv param='(octa_later-octa_trial)*1e3'
 
 * signal integration, T_int from the clamp opening to the sample switch's gate falling
-.meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1 td=155u
-.meas tran t_sample when v(xchan.xcds.gate)='vdd/2' fall=1 td=155u
+.meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1 td=150u
+.meas tran t_sample when v(xchan.xcds.gate)='vdd/2' fall=1 td=150u
 .meas tran t_int_us param='(t_sample-t_clamp)*1e6'
-.meas tran out_signal find v(out) at=269u
-.meas tran out_dark find v(out) at=403u
+.meas tran out_signal find v(out) at=264u
+.meas tran out_dark find v(out) at=398u
 
 * gain per 1 ms at OUT, against 10 mV/pA
 .meas tran gain_mv_pa param='(out_dark-out_signal)*1e3/(isig*1e12)*(1e-3/(t_sample-t_clamp))'

@@ -29,8 +29,7 @@ ilight vdd inn pwl(0 0 {period} 0 {period+e} {step} {2*period} {step} {2*period+
 * so that seven steps span 1.42 V at OUT whatever the corner's capacitors.
 * Start both runs from zero, as the channel does: the latches and the calibration source's
 * follower give the operating point more than one solution, and ngspice fell back to a
-* transient one at three corners. The supplies ramp in 5 us and the channel settles in
-* reset for 5 us more before the first integration.
+* transient one at three corners.
 tran 20n 230u 0 200n uic
 meas tran probe_dark find v(out) at=113u
 meas tran probe_step find v(out) at=228u

@@ -54,7 +54,9 @@ rshot inn vcm r='2*8.617333e-5*(temper+273.15)*1e12*pwr(2,(85-temper)/8)'
 rdc octa inn 100g noisy=0
 rx x vclamp 10g noisy=0
 
-* Help the operating point of a loop closed by 100 GOhm at the slow corners.
+* Help the operating point of a loop closed by 100 GOhm at the slow corners. A 1 POhm shunt
+* on every node (2 fA from inn) lets gmin stepping reach it at ss_cold.
+.option rshunt=1e15
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
 .option itl1=5000 gmin=1e-15
 

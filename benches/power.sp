@@ -11,18 +11,18 @@ xchan vdd vlogic 0 ibias iref vcm vclamp vref inn out
 cskew inn xchan.octa {cf_skew*0.01*cfix}
 
 * enable, calibrate in the dark, then integrate 1 nA for 100 cycles
-ven en_src 0 pwl(0 0 7.5u 0 7.502u {vlogic})
-vint integrate_src 0 pwl(0 0 140.5u 0 140.502u {vlogic} 240.5u {vlogic} 240.502u 0)
-ilight vdd inn pwl(0 0 133u 0 135u 1n)
+ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
+vint integrate_src 0 pwl(0 0 135.5u 0 135.502u {vlogic} 235.5u {vlogic} 235.502u 0)
+ilight vdd inn pwl(0 0 128u 0 130u 1n)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
 * bias is off and whose summing node floats.
-.tran 20n 245u 0 200n uic
+.tran 20n 240u 0 200n uic
 
 * Power of both supplies. The logic runs in d_cosim and draws no supply current here,
 * so its share (under 1 uW at typical) is not in the figure.
-.meas tran i_vdd avg i(vvdd) from=145u to=235u
-.meas tran i_vlogic avg i(vvlogic) from=145u to=235u
+.meas tran i_vdd avg i(vvdd) from=140u to=230u
+.meas tran i_vlogic avg i(vvlogic) from=140u to=230u
 .meas tran power_uw param='-(i_vdd*vdd + i_vlogic*vlogic)*1e6'
 .meas tran power_vdd_uw param='-i_vdd*vdd*1e6'
 .meas tran power_vlogic_uw param='-i_vlogic*vlogic*1e6'

@@ -155,8 +155,7 @@ back to a transient one (``inl`` at ss_cold). ``itl1=5000`` and ``gmin=1e-15``, 
 the fallback came back at tt, ss_cold and ff_cold once the new comparator and calibration
 source were in (``signoff run`` of the configuration). The latches and the follower loop of the
 calibration source give the operating point more than one solution. Both of the bench's runs
-now start from zero, as ``channel`` does, with the supplies ramped in 5 us and 5 us more of
-reset before the first integration.
+now start from zero, as ``channel`` does, with 10 us of reset before the first integration.
 
 Calibration reference settling during the search
 -------------------------------------------------
@@ -209,12 +208,17 @@ and reads two of its trials wrong with the earlier cell at ff_hot and none with 
 Supply step in the transient benches
 ------------------------------------
 
-With the new comparator and calibration source, ``channel`` at tt and ``cal_isrc_block`` at the
-fs crossing stopped with 'timestep too small' at node ``vdd`` 0.18 us into the run, while VDD
-stepped from zero through 1 Ohm onto 1 nF. A 1 us ramp still stalled ``cal_isrc_block`` and
-``pretrim`` at ss_cold 0.6 to 0.8 us in (``signoff run`` of the configuration). The fixture and
-the block bench now ramp both supplies over 5 us and keep their DC values for operating points,
-and ``channel`` and ``power`` enable the channel 2.5 us after VDD is up, at 7.5 us.
+With the new comparator and calibration source, the benches that start from zero stalled with
+'timestep too small' early in the run: ``channel`` at tt 0.18 us into a supply step through
+1 Ohm onto 1 nF, ``cal_isrc_block`` at the fs crossing, and with the supplies ramped over 5 us,
+4 of the 23 ``channel`` runs and 3 of the 15 ``pretrim`` runs near 0.8 us (``signoff run`` of
+the configuration in a clean clone). A 1 POhm shunt on every node, a ramp of VLOGIC after VDD
+and a start from an operating point with EN low each left some runs failing; Gear order 1 did
+not, but tripled the run time (copies of the failing decks, 20 us each, not kept). The supply
+nodes now start at their levels (``.ic``) while every other node starts from zero, which ran
+all ten failing starts (same copies). The calibration source's follower still starts from its
+state with no current, 2.5 us before EN. ``cal_isrc_block`` keeps its power-up from zero, with
+the supply ramped over 5 us.
 
 Digital clock in the cosimulation
 ---------------------------------
@@ -257,7 +261,8 @@ sat on ``inn`` in the ``loop`` and ``noise`` decks their operating points failed
 integration at ss_cold and ss_hot, and ``noise`` at tt, where the transient fallback left the
 CTIA output at 7 mV (``signoff run`` of the configuration). Nodesets near the working levels did
 not help. A 1 POhm shunt on every node (2 fA from ``inn``) let gmin stepping find the working
-state in ``loop``; in ``noise`` it did not, so that deck leaves the source out. With the Miller
+state in ``loop``; in ``noise`` it did not, so that deck leaves the source out and keeps the
+shunt, without which its operating point failed at ss_cold. With the Miller
 fault planted, ``loop``'s operating point in integration still failed at ss_cold with 100 GOhm
 from the CTIA output to ``inn``; 1 GOhm, whose zero lies two decades below the crossover,
 converges with and without the fault and moves the margin in integration by under 1 deg

@@ -137,9 +137,8 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        more stack unit at the stack's own VSG. IREF then charges only the pin's 1 pF, and the
        follower works from the moment VDD is up. This changes the architecture, which had the
        gate settle through the diode alone.
-     - ``cal_isrc_block`` from power-up with EN 2.5 us after VDD, at every corner, as the row
-       ``reference_settled`` (within 0.1 % at the first trial); ``channel`` with EN 2.5 us
-       after VDD.
+     - ``cal_isrc_block`` from power-up at every corner, as the row ``reference_settled``
+       (within 0.1 % at the first trial); ``channel`` with EN 2.5 us after VDD.
    * - R12
      - The calibration step had not settled when the sample switch opened at the slow
        corners, so the code-12 trial at ss_hot, -15 lost by 0.35 mV.

@@ -1,12 +1,13 @@
 * BETSI bench fixture
 
-* Supplies with their source resistance, ramped from zero over 5 us in a transient that
-* starts from zero. A step through 1 Ohm onto 1 nF stalled ngspice 0.18 us in, and a 1 us
-* ramp 0.6 us in at ss_cold.
-vvdd vdd_src 0 dc {vdd} pwl(0 0 5u {vdd})
+* Supplies with their source resistance, up at t = 0 in a transient that starts every other
+* node from zero. Charging the supply nodes from zero as well stalled ngspice early in the
+* run in 4 of 23 channel runs, whether VDD stepped or ramped over 5 us.
+.ic v(vdd)={vdd} v(vlogic)={vlogic}
+vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
-vvlogic vlogic_src 0 dc {vlogic} pwl(0 0 5u {vlogic})
+vvlogic vlogic_src 0 {vlogic}
 rvlogic vlogic_src vlogic 1
 cvlogic vlogic 0 1n
 

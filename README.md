@@ -105,7 +105,8 @@ VCM after reset and falls. The array controller must keep the excitation off and
 current at or below 50 pA from EN until `cal_done` rises, because the photocurrent adds to the
 120 fC reference charge during the search; the `channel` bench calibrates at that limit. EN may
 come as soon as 2.5 us after VDD: the calibration source's gate is driven by a follower that
-works from the moment VDD is up, and it has settled to 0.04 % by the first trial.
+works from the moment VDD is up, and it has settled to within 0.1 % by the
+first trial (`cal_isrc_block` from power-up).
 
 ## Sequence
 
@@ -172,7 +173,7 @@ which LVS must catch.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `channel` | supplies ramped in 5 us, enable 2.5 us after VDD is up, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
+| `channel` | from zero with the supplies up, EN 2.5 us later, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
 | `power` | calibration, then one integration; both supplies, the bias reference included | power_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
