@@ -213,12 +213,14 @@ With the new comparator and calibration source, the benches that start from zero
 1 Ohm onto 1 nF, ``cal_isrc_block`` at the fs crossing, and with the supplies ramped over 5 us,
 4 of the 23 ``channel`` runs and 3 of the 15 ``pretrim`` runs near 0.8 us (``signoff run`` of
 the configuration in a clean clone). A 1 POhm shunt on every node, a ramp of VLOGIC after VDD
-and a start from an operating point with EN low each left some runs failing; Gear order 1 did
-not, but tripled the run time (copies of the failing decks, 20 us each, not kept). The supply
-nodes now start at their levels (``.ic``) while every other node starts from zero, which ran
-all ten failing starts (same copies). The calibration source's follower still starts from its
-state with no current, 2.5 us before EN. ``cal_isrc_block`` keeps its power-up from zero, with
-the supply ramped over 5 us.
+a start from an operating point with EN low, supplies preset at their levels with every other
+node at zero, and looser or tighter tolerances each left 2 to 13 of the 39 starts failing, the
+failing runs changing with each setting; Gear order 1 did not fail, but tripled the run time
+(copies of the 23 ``channel``, 15 ``pretrim`` and one ``power`` deck, 20 us each, not kept).
+The benches now start with the supplies, the bias lines and the calibration source's gate and
+pin preset near their levels (``.ic``) and every other node at zero, which ran all 39 starts.
+The source then settles from near its level rather than from no current, so its power-up from
+zero is left to ``cal_isrc_block``, which ramps its supply over 5 us.
 
 Digital clock in the cosimulation
 ---------------------------------

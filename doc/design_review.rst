@@ -138,7 +138,8 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        follower works from the moment VDD is up. This changes the architecture, which had the
        gate settle through the diode alone.
      - ``cal_isrc_block`` from power-up at every corner, as the row ``reference_settled``
-       (within 0.1 % at the first trial); ``channel`` with EN 2.5 us after VDD.
+       (within 0.1 % at the first trial). ``channel`` enables 2.5 us into its run, but starts the
+       source's gate near its level, because ngspice stalled in some starts from zero.
    * - R12
      - The calibration step had not settled when the sample switch opened at the slow
        corners, so the code-12 trial at ss_hot, -15 lost by 0.35 mV.

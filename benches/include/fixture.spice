@@ -1,9 +1,11 @@
 * BETSI bench fixture
 
-* Supplies with their source resistance, up at t = 0 in a transient that starts every other
-* node from zero. Charging the supply nodes from zero as well stalled ngspice early in the
-* run in 4 of 23 channel runs, whether VDD stepped or ramped over 5 us.
-.ic v(vdd)={vdd} v(vlogic)={vlogic}
+* Supplies with their source resistance. The transients start with the supplies, the bias
+* lines and the calibration source's gate and pin near their levels and every other node at
+* zero: with fewer nodes preset, ngspice stalled early in 2 to 13 of 39 runs. The source's
+* power-up from zero is shown by cal_isrc_block.
+.ic v(vdd)={vdd} v(vlogic)={vlogic} v(xchan.vbp)={vdd-1.1} v(xchan.vbc)={vdd-1.4}
++ v(xchan.xcal.g)={vdd-0.95} v(iref)={vdd-1.65}
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
