@@ -240,8 +240,9 @@ extends beyond the top plate. TopMetal1 can't shrink below 1.64 um (TM1.a) on a 
 (MIM.d), so the floor is near 0.14 fF a unit. The strips gave way to a TopVia2 on each unit's
 TopMetal1 pad and one TopMetal2 strip for each row, which leaves about 0.22 fF a unit. That
 wiring is matched, so it is counted as part of the unit (2.39 fF at tt), and the fixed part is
-now 30 units. The extracted fixed capacitor is 71.2 fF and code 12 gives 99.9 fF at tt; at cap
-wcs and +15 % skew the target lies near code 4, and at cap bcs and -15 % near code 20.
+now 30 units. The extracted fixed capacitor is 71.2 fF and code 12 gives 99.9 fF at tt. The
+search ends at code 3 at cap wcs with +15 % skew and at code 19 at cap bcs with -15 %
+(``channel`` at ss_cold, ss_hot, ff_cold and ff_hot), so both ends keep a margin.
 
 Layout rules met in the core
 ----------------------------

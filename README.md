@@ -26,28 +26,53 @@ stands in `signoff/pending`, which every test run prints.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the run
-`signoff run signoff/betsi.toml` that `make test` makes, over the five corners tt, ss_cold,
-ss_hot, ff_cold and ff_hot; the worst value is given with where it occurred. The run leaves the
-whole table in `build/signoff/betsi/spec/table.md`.
+The figures below come from the last whole sign-off run, `signoff run signoff/betsi.toml` as
+`make test` runs it in a clean clone (`.ci/run`), over the five corners tt, ss_cold, ss_hot,
+ff_cold and ff_hot. The core is simulated as extracted from its layout and every other block
+from its schematic; the worst value is given with where it occurred. The run leaves the whole
+table in `build/signoff/betsi/spec/table.md`.
 
 | Row | Worst | Where | Limit | Status |
 |---|---|---|---|---|
-| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 3.72 % | ff_hot, -15 | 3 % | missed at 3 of 15 points, pending |
-| Main function at typical (`channel`) | 1.32 % | tt, code 11 | 3 % | met |
-| Main function at every corner (`channel`, cf_skew 0) | 1.32 % | tt | 3 % | met |
-| Gain error under mismatch (`channel`, 8 seeds) | 2.91 % | tt, sample 7 | 3 % | met |
-| Calibration time (`channel`) | 108 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 51.0 uW | tt | 60 uW | met |
-| Gain error before trim, code 12 (`pretrim`) | 25.7 % | ff_hot, -15 | reported | |
-| INL over 1.4 V (`inl`, eight held integrations) | 0.035 % | ff_cold | 0.5 % | met |
-| Read noise after CDS, estimate from .noise (`noise`) | 0.88 mV | ss_cold | 1 mV | met |
-| Phase margin in reset (`loop`) | 66.5 deg | ff_hot | 60 deg | met |
-| Phase margin in integration (`loop`) | 92.0 deg | ff_hot | 60 deg | met |
+| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 2.57 % | ss_cold, -15 | 3 % | met at all 15 points |
+| Main function at typical (`channel`) | 0.43 % | tt, code 11 | 3 % | met |
+| Main function at every corner (`channel`, cf_skew 0) | 2.18 % | ss_cold | 3 % | met |
+| Gain error under mismatch (`channel`, 8 seeds) | 0.60 % | tt, sample 2 | 3 % | met |
+| Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
+| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met |
+| Gain error before trim, code 12 (`pretrim`) | 20.2 % | ff_cold, -15 | reported | |
+| INL over 1.4 V (`inl`, eight held integrations) | 0.11 % | ff_cold | 0.5 % | met |
+| Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met |
+| Phase margin in reset (`loop`) | 62.1 deg | ff_hot | 60 deg | met |
+| Phase margin in integration (`loop`) | 90.6 deg | ff_hot | 60 deg | met |
+| Reference settled at the first trial (`cal_isrc_block`) | 0.073 % | ff_hot | 0.1 % | met |
+| Wrong comparator decisions (`comparator_block`) | 0 | every corner | 0 | met |
+| OTA DC gain, extracted core (`ctia_core_gain`, `signoff/core.toml`) | 105 dB | ff_hot | 70 dB | met |
 
-At tt the search ends at codes 16, 11 and 6 for cf_skew -15, 0 and +15, with gain errors of
-+1.9, +1.3 and +0.8 %. The stretch rows (1.5 % and 0.5 mV) are missed. The model, frame, logic
-and flow rows have no bench yet.
+The search ends at these codes, with these gain errors (`channel`, same run):
+
+| Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
+|---|---|---|---|
+| tt | 15, +0.72 % | 11, -0.43 % | 6, +0.92 % |
+| ss_cold | 11, +2.57 % | 7, +2.18 % | 3, +1.82 % |
+| ss_hot | 11, +2.49 % | 7, +2.11 % | 3, +1.75 % |
+| ff_cold | 19, +1.02 % | 15, -1.25 % | 9, +1.43 % |
+| ff_hot | 19, +1.02 % | 14, +1.11 % | 9, +1.44 % |
+
+VREF is centred at tt, where the three skews span -0.4 to +0.9 %. At the slow corners the
+rounding sits about 1.7 % higher than at tt, so the worst point, 2.57 %, is 0.17 % above the
+2.4 % that was aimed for, though within the 3 % limit; its cause is not found yet. The step
+is settled to within 0.45 mV at the CTIA output 2 us after each last trial's sample (settle_mv,
+worst at ss_hot). The stretch rows (1.5 % and 0.5 mV) are missed. The model, frame, logic and
+flow rows have no bench yet.
+
+The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
+(`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
+steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
+
+The last whole run of `.ci/run` took 17 minutes on 8 cores and 124 CPU-minutes, over the 100
+CPU-minutes that a 2-core machine needs to stay well inside CI's time. The slowest bench is
+`channel`: 23 runs of 216 s each on average, 243 s at most, which is 83 of the 124 minutes.
 
 ## Use
 
