@@ -8,7 +8,8 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout picture test-rtl test-meas typical cal crossed test clean
+.PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic typical cal crossed \
+        test clean
 
 all: netlists rtl build/layout/ctia_core.gds
 
@@ -54,7 +55,19 @@ build/ctrl/betsi_ctrl_tb.vvp: tests/logic/betsi_ctrl_tb.sv rtl/betsi_ctrl.sv | b
 build/ctrl:
 	mkdir -p $@
 
-# measurement scripts against known signals
+# real-number model at typical: calibration, then the signal and dark integrations
+model-typical:
+	tclsh model/run_model.tcl tests/cases/model_tt.params --out build/model-typical
+
+# search bench around the model and the reset test, as the logic bench runs them
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh benches/logic.tcl > build/logic/figures.txt
+	@cat build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt
+	@grep -qx 'unknown_outputs = 0' build/logic/figures.txt
+
+# measurement scripts and model drivers against known inputs
 test-meas:
 	tclsh tests/run_tests.tcl
 

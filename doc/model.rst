@@ -1,0 +1,318 @@
+Real-number model
+=================
+
+The model is the channel written as its equations in SystemVerilog ``real`` signals, one module
+a file in ``model/``. It is driven by the control logic ``rtl/betsi_ctrl.sv`` as it is, so the
+search that the model runs is the search on silicon, cycle by cycle. Icarus Verilog runs it
+(``iverilog -g2012``). The testbench gives the 1 MHz clock, EN, INTEGRATE and the photocurrent.
+Every parameter is read at run time from a text file, and no transistor result is looked up
+inside the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Module
+     - Contents
+   * - ``betsi_channel_model``
+     - the channel: ``betsi_ctrl`` and the blocks below, joined as on silicon
+   * - ``betsi_ctia``
+     - the integrator with finite OTA gain and input capacitance, and the trim array
+   * - ``betsi_cal_source``
+     - the calibration current, steered into ``inn`` while ``cal_on`` is high
+   * - ``betsi_cds``
+     - the clamp-and-sample CDS with its gain and sample pedestal
+   * - ``betsi_follower``
+     - the PMOS column follower
+   * - ``betsi_comparator``
+     - the comparator with its replica follower of VREF and its offset
+   * - ``betsi_params``, ``betsi_value_file``
+     - the parameter file reader
+   * - ``betsi_sequence``
+     - EN, calibration, then a signal and a dark integration on the channel bench's timetable
+   * - ``betsi_model_tb``, ``betsi_frame``
+     - the two top levels: one channel, and a frame of 36 by 80 channels
+
+Equations
+---------
+
+The photocurrent ``i_photo``, the dark current ``i_dark`` and the calibration current ``i_cal``
+(while ``cal_on`` is high) flow into the summing node ``inn``. While ``rst`` is high the CTIA
+output ``octa`` sits at VCM and the charge is zero. Once reset opens, the charge Q is the
+integral of that current, and the output falls:
+
+.. code-block:: text
+
+   octa   = VCM - Q / Cf_eff
+   Cf_eff = Cf + (Cf + Cin) / A
+   Cf     = c_fixed + sum of c_bitK over the selected trim bits
+   Cin    = c_in + sum of c_bitK over the parked trim bits
+
+A is the OTA's DC gain. A parked trim capacitor is switched to VCM, so it loads ``inn`` and not
+the feedback.
+
+While ``clamp`` is high the CDS holds ``x`` at VCLAMP. When the clamp opens, ``x`` follows the
+CTIA output from the level it had at that moment, and while ``sample`` is high ``hold`` follows
+``x``. When ``sample`` falls, ``hold`` keeps ``x`` plus a pedestal that depends on the level:
+
+.. code-block:: text
+
+   x    = VCLAMP + g_cds * (octa - octa at the clamp opening)
+   hold = x + pedestal + pedestal_slope * (x - VCLAMP)
+   OUT  = g_sf * hold + v_sf
+
+The comparator's replica follower copies VREF through the same follower, so the comparator
+decides on ``hold`` against VREF plus its offset. At the rising edge of ``strobe`` it latches
+``cmp = 1`` when ``hold > VREF + cmp_offset``, and it holds ``cmp`` low while ``cmp_en`` is low.
+The logic keeps a trial bit when ``cmp`` is 0 at its decision.
+
+A calibration trial integrates ``i_cal`` for the three cycles of ``cal_on``, and the CDS window
+(clamp opening to sample opening) is ten cycles long. The search ends on the largest code whose
+trial takes ``hold`` to VREF + ``cmp_offset`` or below. The calibrated gain is therefore close to
+g_sf (VCLAMP - VREF) / Q_cal, and the CDS gain and the OTA's finite gain are trimmed out.
+
+The gain is measured as the transistor bench does. A signal integration of 1 nA and a dark one
+each last 100 cycles, T_int is taken from the clamp opening to the sample opening, and the gain
+per 1 ms is (out_dark - out_signal) / (I T_int), given in mV per pA (1 pA for 1 ms is 1 fC, so
+100 fF gives 10 mV).
+
+Note that the CTIA is evaluated at every rising clock edge as well as at every change of its
+inputs. The CDS switches move just after a clock edge and must read the output of that instant.
+The model has no output swing limit, no settling, no noise, no clamp charge injection and no
+comparator kickback.
+
+Parameters
+----------
+
+A parameter file holds one ``name value`` pair a line, in SI units. A ``#`` starts a comment,
+and blank lines are ignored. Every name below must be given exactly once. An unknown name, a
+missing one, a repeated one or a value that is not a finite number stops the run with a
+non-zero exit. Gains, capacitances, ``i_cal`` and ``t_clock`` must be positive, and VCLAMP must
+lie above VREF.
+
+.. code-block:: text
+
+   # feedback array
+   c_fixed 71.199e-15
+   c_bit0 2.4476e-15
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 38 8 36
+
+   * - Name
+     - Meaning
+     - Unit
+     - Source
+   * - ``vcm``, ``vclamp``, ``vref``
+     - summing-node level, CDS clamp level, comparator reference
+     - V
+     - the bench fixture
+   * - ``ota_gain``
+     - OTA open-loop DC gain A
+     - V/V
+     - ``ctia_core_gain`` (gain_db), extracted core
+   * - ``c_in``
+     - capacitance at ``inn`` besides the array: photodiode, OTA input, wiring
+     - F
+     - the fixture's 0.5 pF photodiode plus an estimate; no block run gives it yet
+   * - ``c_fixed``
+     - fixed feedback capacitor
+     - F
+     - ``ctia_core_caps`` (cf_fixed_ff), extracted core
+   * - ``c_bit0`` to ``c_bit4``
+     - step of each trim bit
+     - F
+     - ``ctia_core_caps`` (step0_ff to step4_ff), extracted core
+   * - ``i_cal``
+     - calibration current
+     - A
+     - ``cal_isrc_block`` (cal_na)
+   * - ``t_clock``
+     - clock period
+     - s
+     - the bench clock
+   * - ``g_cds``
+     - CDS gain from ``octa`` to ``x``
+     - V/V
+     - ``cds_block`` (cds_gain)
+   * - ``pedestal``, ``pedestal_slope``
+     - sample pedestal at ``x`` = VCLAMP, and its change per volt of ``x - VCLAMP``
+     - V, V/V
+     - ``cds_block`` (pedestal_mv at four levels, line fitted against ``hold_before``)
+   * - ``g_sf``, ``v_sf``
+     - column follower gain and level shift
+     - V/V, V
+     - ``colbuf_block`` (buffer_gain, out_top_v)
+   * - ``cmp_offset``
+     - comparator offset referred to ``hold``
+     - V
+     - ``comparator_block`` (offset_mv)
+   * - ``i_dark``
+     - photodiode dark current
+     - A
+     - the fixture's dark current at the corner's temperature
+
+``tests/cases/model_tt.params`` holds the values at tt. Each comes from the block run named in
+the table at tt (``signoff sim`` with ``--samples 0``); the core's runs are those of
+``signoff/core.toml``.
+
+Running the model
+-----------------
+
+To run the model at typical, type ``make model-typical``. It runs
+``tclsh model/run_model.tcl tests/cases/model_tt.params --out build/model-typical``. You can run
+the driver with any parameter file:
+
+.. code-block:: text
+
+   tclsh model/run_model.tcl PARAMS --out FOLDER [--cf-skew PCT] [--isig A] [--light A] [--cycles N]
+
+The driver compiles the model into FOLDER, which must lie outside the sources, runs it and
+prints its figures. It exits non-zero when the compile or the run fails or a figure is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Option
+     - Default
+     - Effect
+   * - ``--cf-skew``
+     - 0
+     - fixed capacitor off by this many percent, as ``cf_skew`` in the channel benches
+   * - ``--isig``
+     - 1e-9
+     - photocurrent of the signal integration
+   * - ``--light``
+     - 50e-12
+     - photocurrent during calibration, the most that the array controller allows
+   * - ``--cycles``
+     - 100
+     - length of each integration in clock cycles
+
+The driver prints ``code``, ``cal_time_us``, ``t_int_us``, ``c_feedback_ff``, ``gain_mv_pa``,
+``gain_error_signed_pct`` and ``gain_error_pct`` (the magnitude, against 10 mV/pA). With the tt
+file the model gave these figures (``make model-typical``, and the driver with ``--cf-skew``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 25 35
+
+   * - cf_skew
+     - Code
+     - Gain
+     - Gain error
+   * - -15 %
+     - 16
+     - 9.954 mV/pA
+     - -0.46 %
+   * - 0
+     - 11
+     - 10.039 mV/pA
+     - +0.39 %
+   * - +15 %
+     - 6
+     - 10.176 mV/pA
+     - +1.76 %
+
+Calibration ends 123.5 us after EN and T_int is 100.0 us. These model figures are not yet
+compared with the transistors' at the same corner, which ``make model`` will do.
+
+``make test-meas`` also runs ``tests/model.test``. It checks the driver's figures at typical,
+and that a missing, unknown, garbled or repeated parameter, a missing file, a missing output
+folder and an unknown sigma name each stop the driver with an error.
+
+Frame
+-----
+
+The frame top calibrates and measures 36 by 80 channels in turn, each with its own mismatch,
+on one model instance. Each capacitor unit of the array is drawn on its own: the fixed capacitor
+is 30 units, and bit k is 2^k units. The calibration current and the comparator offset are drawn
+once a channel. The draws are Gaussian, from the standard ``$random`` generator with a fixed
+seed.
+
+.. code-block:: text
+
+   tclsh model/run_frame.tcl PARAMS SIGMAS --out FOLDER [--seed N]
+
+The sigma file has the same form as the parameter file, with three names:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Name
+     - Meaning
+     - Unit
+   * - ``sigma_c_unit``
+     - relative sigma of one capacitor unit
+     - 1
+   * - ``sigma_i_cal``
+     - relative sigma of the calibration current
+     - 1
+   * - ``sigma_cmp_offset``
+     - sigma of the comparator offset at ``hold``
+     - V
+
+``tests/cases/frame_tt.sigmas`` takes the unit's sigma from the kit's cap_cmim mismatch model
+and the other two from the gain-spread budget, since neither block has had a mismatch run yet.
+
+The frame prints the code histogram, the channel farthest from the frame mean (row, column,
+code and gain), ``gain_mean_mv_pa`` and ``gain_spread_pct``, the rms of gain / mean - 1 over
+the frame in percent. It writes ``gain_map.txt`` (one line a row, in mV/pA) and
+``code_histogram.txt`` into FOLDER. With the tt files and seed 1 the model gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - gain_spread_pct
+     - 0.147 %
+   * - gain_mean_mv_pa
+     - 10.040
+   * - Codes
+     - 10 (1 channel), 11 (2878), 12 (1)
+   * - Farthest channel
+     - row 32, column 56, code 10, 10.300 mV/pA (+2.59 % from the mean)
+   * - CPU time
+     - 19 s for the whole frame
+
+Nearly every channel ends on the same code, so the spread is mostly that of the feedback
+capacitance itself. A channel whose mismatch moves it across a code boundary lands about one
+trim step (2.5 %) away from the others.
+
+Logic bench
+-----------
+
+The ``logic`` bench (``benches/logic.tcl``) compiles from source into its run folder and runs
+two simulations in Icarus. You can run it with ``signoff sim signoff/betsi.toml logic`` or with
+``make logic``, which fails unless both figures are zero.
+
+The search bench, ``tests/logic/betsi_search_tb.sv``, runs the model with the tt parameters and
+checks the following:
+
+- the search against the ideal code (the largest code whose trial is kept, from the equations
+  above) for the fixed capacitor skewed from -70 to +40 % in steps of 2.5 % and seven
+  comparator offsets from -30 to +30 mV, with and without light, so that codes 0 and 31 are
+  both reached;
+- every comparator decision against the same equations;
+- calibration done 122 cycles after ``bias_en``, with INTEGRATE toggled during one search in
+  seven;
+- T_int against the cycles that INTEGRATE was high (1, 2, 3, 7, 100 and 255 cycles), and the
+  held level against the charge over T_int;
+- trim moving only while ``rst`` is high;
+- EN dropped at 36 points over the search and once in an integration: every output back at its
+  idle level and trim at 12 at once and three cycles on, then a clean search.
+
+It prints ``failures``, the number of failed checks. The reset test,
+``tests/logic/betsi_reset_tb.sv``, runs ``betsi_ctrl`` alone from an unknown state. It drops EN
+with the clock stopped and the other inputs unknown, starts the clock, and releases EN. It
+samples the 13 outputs every quarter cycle, in reset and for eight cycles after it, and prints
+``unknown_outputs``, the number of output bits found X or Z. In the last run both figures were
+0, over 6248 checks and 58 samples (``signoff sim`` of ``logic``).
+
+The planted fault ``tests/faults/search_keeps_wrong_decision.patch`` keeps a trial bit when the
+comparator reads 1. With it the search bench counted 354 failed checks.
