@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout picture test-rtl test-meas typical cal crossed test clean
+.PHONY: all netlists rtl layout picture test-rtl test-meas flow typical cal crossed test clean
 
 all: netlists rtl build/layout/ctia_core.gds
 
@@ -57,6 +57,10 @@ build/ctrl:
 # measurement scripts against known signals
 test-meas:
 	tclsh tests/run_tests.tcl
+
+# control logic through the kit's OpenROAD flow into build/flow/, then OpenSTA at slow and fast
+flow:
+	tclsh flow/run.tcl
 
 # whole channel at typical: calibration, then the signal and dark integrations
 typical: netlists rtl build/layout/ctia_core.gds
