@@ -8,8 +8,8 @@ PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic typical cal crossed \
-        test clean
+.PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \
+        crossed test clean
 
 all: netlists rtl build/layout/ctia_core.gds
 
@@ -70,6 +70,10 @@ logic:
 # measurement scripts and model drivers against known inputs
 test-meas:
 	tclsh tests/run_tests.tcl
+
+# control logic through the kit's OpenROAD flow into build/flow/, then OpenSTA at slow and fast
+flow:
+	tclsh flow/run.tcl
 
 # whole channel at typical: calibration, then the signal and dark integrations
 typical: netlists rtl build/layout/ctia_core.gds
