@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \
-        crossed test clean
+        model frame plots crossed test clean
 
 all: netlists rtl build/layout/ctia_core.gds
 
@@ -77,11 +77,24 @@ flow:
 
 # whole channel at typical: calibration, then the signal and dark integrations
 typical: netlists rtl build/layout/ctia_core.gds
-	signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 --samples 0
+	signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 --samples 0 --out build/typical
 
 # calibration with the fixed feedback capacitor off by CF_SKEW percent
 cal: netlists rtl build/layout/ctia_core.gds
-	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0
+	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0 --out build/cal
+
+# model fitted to the block runs at CORNER, against the whole channel on transistors
+CORNER ?= tt
+model: netlists rtl build/layout/ctia_core.gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+
+# 36 x 80 channels on the model, with the mismatch that block runs at CORNER measure
+frame: netlists build/layout/ctia_core.gds
+	signoff sim $(CONFIG) frame --corner $(CORNER) --samples 0 --out build/frame
+
+# datasheet plots from the last whole sign-off run (doc/*.png)
+plots:
+	tclsh doc/plots.tcl
 
 # each leaf cell's block bench at the crossed corners, three runs at a time, outside CI
 CROSSED         := signoff/crossed/betsi_crossed.toml

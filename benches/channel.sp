@@ -26,9 +26,9 @@ bbg vdd inn i={ibg}*((time>=128u && time<138u) ? 1 : (time>=138u && time<262u) ?
 ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
-* bias is off and whose summing node floats. A 200 ns step limit moves the gain by less
-* than 0.05 % against 20 ns.
-.tran 20n 400u 0 200n uic
+* bias is off and whose summing node floats. A 400 ns step limit moved the gain by 0.02 %
+* against 200 ns at tt, and 200 ns by less than 0.05 % against 20 ns.
+.tran 20n 400u 0 400n uic
 .save v(en) v(cal_done) v(out) v(xchan.octa) v(xchan.clamp) v(xchan.xcds.gate)
 + v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)
 

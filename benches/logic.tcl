@@ -7,7 +7,7 @@ if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
     model::fail "SIGNOFF_DIR is not set; run this bench through signoff or make logic"
 }
 set folder [model::output_folder $env(SIGNOFF_DIR)]
-set params [model::readable [file join $model::root tests cases model_tt.params] "parameter file"]
+set params [model::readable [file join $model::root tests cases logic.params] "parameter file"]
 
 # Search bench around the model
 set image [file join $folder betsi_search.vvp]

@@ -17,7 +17,7 @@ ilight vdd inn pwl(0 0 128u 0 130u 1n)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
 * bias is off and whose summing node floats.
-.tran 20n 240u 0 200n uic
+.tran 20n 240u 0 400n uic
 
 * Power of both supplies. The logic runs in d_cosim and draws no supply current here,
 * so its share (under 1 uW at typical) is not in the figure.

@@ -228,7 +228,24 @@ Digital clock in the cosimulation
 A clock generated in the digital domain (``d_osc``) would have removed the breakpoints that now
 cost most of the ``channel`` time points, but the Icarus cosimulation stopped with 'time
 reversal' once the analog solver rejected a step after a clock event (a copy of the ``channel``
-deck at tt, not kept). The clock stays an analog pulse into the input bridge.
+deck at tt, not kept). The clock stays an analog signal into the input bridge.
+
+Clock edges as breakpoints
+--------------------------
+
+With the pulse clock, each edge's two corners were breakpoints, after each of which ngspice
+cut the step to a tenth and doubled it from 0.16 ns: 16 time points a half cycle, 70 % of the
+17,900 points of a ``channel`` run at tt, and 59,600 Newton iterations (copies of the deck at tt
+with ``.option acct``, not kept). The clock is now a smooth wave (tanh of a sine, about 6 ns
+edges) through the same 50 Ohm, which sets no breakpoints, and a separate source with a corner
+1 ns after each rising crossing gives the bridge a time point there. A run then takes 7,960
+points and 40,200 iterations, the calibration time is unchanged and the gain moves by 0.02 %.
+What remains is about 85 points at each of the 69 switching events of the logic, and the
+device models take 85 % of the time. A relative tolerance of 2e-4 cut the iterations by a
+further 13 %, but a whole run then stalled with 'timestep too small' at 0.2 ns (ff_hot, -15)
+and at 88 us (a mismatch sample at tt), so it stays at 1e-4. The kit buffers on the logic's
+outputs are a sixth of the channel's devices; they stay, because they drive the level shifters
+as the cells will.
 
 Fixed capacitor from the extracted unit
 ---------------------------------------
@@ -270,3 +287,43 @@ fault planted, ``loop``'s operating point in integration still failed at ss_cold
 from the CTIA output to ``inn``; 1 GOhm, whose zero lies two decades below the crossover,
 converges with and without the fault and moves the margin in integration by under 1 deg
 (``loop`` at ss_cold and ff_hot, and a copy of the faulted deck at ss_cold).
+
+Model gain against the transistors
+----------------------------------
+
+The first fit of the model calibrated to the same code as the transistors at tt (11) and gave
+a gain 0.82 % above theirs, near the 1 % of ``model_match``. A trace of the ``channel`` deck at
+tt (a copy saving ``x``, ``hold`` and ``inn``, not kept) showed the CDS following the CTIA
+output with 0.978 in the channel and 0.982 in ``cds_block``, because the block bench left out
+the 5 fF and 3 fF wire loads on ``x`` and ``hold`` that the top level estimates. The block bench
+now carries them. The trace also showed ``inn`` 0.7 mV higher while the output ramps (the
+Miller capacitor's current at 10 mV/us), whose charge on the photodiode misses the feedback
+capacitor. ``ctia_core_block`` now measures that input per output ramp rate (71 ns at tt) and
+the model's integrator keeps the charge on its input, settling with (Cin + Cf) times that time
+over Cf. Most of it is in place before the clamp opens, so it moves the model's gain by only
+0.07 % (``make model-typical``). The difference at tt fell to 0.58 % (``model`` at tt). The rest
+comes from the sample pedestal, which in the channel is about 5.7 mV smaller at the end of a
+signal integration than at the end of a dark one, where ``cds_block`` finds 1 mV over the same
+levels, ramping or not. Its cause was not found.
+
+Comparator offsets for the frame
+--------------------------------
+
+A transient staircase of 12 comparators, each with its own column follower, on one bias cell
+found no operating point and took minutes, and 16 comparators in one operating-point deck
+needed minutes of gmin stepping (``frame`` at tt). Each comparator is now one deck, with its
+own bias cell and a seed of its own, and its offset is read at the preamplifier, where its
+outputs cross with ``hold`` 2 mV either side of VREF. The latch pair's offset, divided by the
+preamplifier's gain of about 7.4, is left out: 4 um by 1 um PMOS devices give about 2.3 mV at
+the latch, so about 0.3 mV at ``hold``, against 1.4 mV measured.
+
+Logic on transistors in the power bench
+---------------------------------------
+
+The routed netlist of the control logic (152 cells, about 1,500 devices) on the kit's stdcell
+transistors, clocked as in ``power`` with its outputs loaded by 5 fF each, was run alone
+(scratch decks, not kept). With reltol 1e-4 and the fixture's 1 Ohm supply it ran 12 us in
+251 s at 110 time points a microsecond and then stopped with 'timestep too small' at a clock
+edge; with reltol 1e-3 it stopped at 5 us, and with an ideal supply at 10.5 us. At that rate
+the 240 us sequence of ``power`` would take over an hour of CPU. The logic's supply current
+is therefore not in ``power_uw``, and the item stays on the pending list.

@@ -36,7 +36,8 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - One settle cycle left 0.5 to 1.2 % of the calibration step unsettled at the compare.
      - serious
      - Three settle cycles and a separate sample cycle; 15 cycles a step.
-     - ``channel`` at every corner. The model's per-corner comparison is not built yet.
+     - ``channel`` at every corner; ``model`` compares the model's code and gain with the
+       transistors' at every corner.
    * - R4
      - The sample switch stayed closed during the search, so its pedestal was never trimmed.
      - serious
@@ -51,8 +52,9 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - serious
      - Thirteen 4 x 10 um devices in series per side (520 um2, gm/I near 6), a self-biased
        cascode inside the cell, and IREF flowing whenever VDD is up.
-     - ``gain_error_mismatch`` (8 seeded samples at tt); ``cal_isrc_block`` at ss_cold. The
-       ``frame`` row comes with the model.
+     - ``gain_error_mismatch`` (8 seeded samples at tt); ``cal_isrc_block`` at ss_cold;
+       ``frame`` measures the mirror's sigma on 40 instances at every corner, and its planted
+       fault (small stack units) must fail ``frame_spread``.
    * - R6
      - The integration-mode ``loop`` and ``noise`` benches had no DC path from ``out`` to
        ``inn``, so the OTA sat saturated.

@@ -11,6 +11,7 @@ module betsi_channel_model (
     input  real        vclamp,
     input  real        vref,
     input  real        ota_gain,
+    input  real        ota_time,
     input  real        c_in,
     input  real        c_fixed,
     input  real        c_bit0,
@@ -22,6 +23,8 @@ module betsi_channel_model (
     input  real        g_cds,
     input  real        pedestal,
     input  real        pedestal_slope,
+    input  real        pedestal_curve,
+    input  real        clamp_pedestal,
     input  real        g_sf,
     input  real        v_sf,
     input  real        cmp_offset,
@@ -78,6 +81,7 @@ module betsi_channel_model (
       .i_in       (i_inn),
       .vcm        (vcm),
       .ota_gain   (ota_gain),
+      .ota_time   (ota_time),
       .c_in       (c_in),
       .c_fixed    (c_fixed),
       .c_bit0     (c_bit0),
@@ -98,6 +102,8 @@ module betsi_channel_model (
       .g_cds         (g_cds),
       .pedestal      (pedestal),
       .pedestal_slope(pedestal_slope),
+      .pedestal_curve(pedestal_curve),
+      .clamp_pedestal(clamp_pedestal),
       .x             (x),
       .hold          (hold)
   );

@@ -9,6 +9,7 @@ module betsi_ctia (
     input  real        i_in,
     input  real        vcm,
     input  real        ota_gain,
+    input  real        ota_time,
     input  real        c_in,
     input  real        c_fixed,
     input  real        c_bit0,
@@ -24,7 +25,8 @@ module betsi_ctia (
   real charge = 0.0;
   real current = 0.0;
   real last = 0.0;
-  real now, c_parked;
+  real v_inn = 0.0;
+  real now, c_parked, c_input, v_ramp, settle;
   bit  was_reset = 1'b1;
 
   // feedback array: selected bits in the loop, parked bits at the input
@@ -44,14 +46,25 @@ module betsi_ctia (
   always @(posedge clk or rst or c_effective or i_in or vcm) begin
     now = $realtime * 1e-9;
 
-    // integrate the current since the last event, unless in reset
-    if (!was_reset) charge += current * (now - last);
+    // Integrate the current since the last event, unless in reset. While the output
+    // ramps, the OTA needs an input of I * ota_time / Cf, which settles with
+    // (Cin + Cf) * ota_time / Cf, and the charge on the input capacitance misses Cf.
+    c_input = c_in + c_parked;
+    if (!was_reset) begin
+      charge += current * (now - last);
+      v_ramp = current * ota_time / c_feedback;
+      settle = (c_input + c_feedback) * ota_time / c_feedback;
+      v_inn  = (settle > 0.0) ? v_ramp + (v_inn - v_ramp) * $exp(-(now - last) / settle) : v_ramp;
+    end
     last      = now;
     current   = i_in;
     was_reset = rst !== 1'b0;
-    if (was_reset) charge = 0.0;
+    if (was_reset) begin
+      charge = 0.0;
+      v_inn  = 0.0;
+    end
 
-    octa = vcm - charge / c_effective;
+    octa = vcm - charge / c_effective + v_inn * (c_input + c_feedback) / c_feedback;
   end
 
 endmodule

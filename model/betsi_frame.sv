@@ -16,8 +16,8 @@ module betsi_frame;
 
   // nominal parameters and mismatch sigmas
   logic loaded, sigmas_loaded;
-  real vcm, vclamp, vref, ota_gain, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
-  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, g_sf, v_sf, cmp_offset, i_dark;
+  real vcm, vclamp, vref, ota_gain, ota_time, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
+  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, pedestal_curve, clamp_pedestal, g_sf, v_sf, cmp_offset, i_dark;
   real sigma_c_unit, sigma_i_cal, sigma_cmp_offset;
 
   betsi_params params (.*);

@@ -12,8 +12,8 @@ module betsi_model_tb;
   real c_fixed_skewed;
 
   logic loaded;
-  real vcm, vclamp, vref, ota_gain, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
-  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, g_sf, v_sf, cmp_offset, i_dark;
+  real vcm, vclamp, vref, ota_gain, ota_time, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
+  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, pedestal_curve, clamp_pedestal, g_sf, v_sf, cmp_offset, i_dark;
 
   betsi_params params (.*);
 

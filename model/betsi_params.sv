@@ -8,6 +8,7 @@ module betsi_params (
     output real  vclamp,
     output real  vref,
     output real  ota_gain,
+    output real  ota_time,
     output real  c_in,
     output real  c_fixed,
     output real  c_bit0,
@@ -20,6 +21,8 @@ module betsi_params (
     output real  g_cds,
     output real  pedestal,
     output real  pedestal_slope,
+    output real  pedestal_curve,
+    output real  clamp_pedestal,
     output real  g_sf,
     output real  v_sf,
     output real  cmp_offset,
@@ -30,7 +33,7 @@ module betsi_params (
 
   localparam NAMES = {
     "vcm vclamp vref ota_gain c_in c_fixed c_bit0 c_bit1 c_bit2 c_bit3 c_bit4 i_cal t_clock ",
-    "g_cds pedestal pedestal_slope g_sf v_sf cmp_offset i_dark"
+    "g_cds pedestal pedestal_slope g_sf v_sf cmp_offset i_dark ota_time pedestal_curve clamp_pedestal"
   };
 
   betsi_value_file #(
@@ -60,13 +63,16 @@ module betsi_params (
   assign v_sf           = file.values[17];
   assign cmp_offset     = file.values[18];
   assign i_dark         = file.values[19];
+  assign ota_time       = file.values[20];
+  assign pedestal_curve = file.values[21];
+  assign clamp_pedestal = file.values[22];
 
   // refuse values that no channel can have
   initial begin
     loaded = 1'b0;
     wait (file_loaded === 1'b1);
     #0;
-    if (!(ota_gain > 0 && c_in >= 0 && c_fixed > 0 && c_bit0 > 0 && c_bit1 > 0 && c_bit2 > 0 &&
+    if (!(ota_gain > 0 && ota_time >= 0 && c_in >= 0 && c_fixed > 0 && c_bit0 > 0 && c_bit1 > 0 && c_bit2 > 0 &&
           c_bit3 > 0 && c_bit4 > 0 && i_cal > 0 && t_clock > 0 && g_cds > 0 && g_sf > 0))
       $fatal(1, "gains, capacitances, i_cal and t_clock must be positive (c_in may be zero)");
     if (!(vclamp > vref)) $fatal(1, "vclamp must lie above vref");

@@ -20,6 +20,10 @@ xls_clamp clamp_lv clamp clamp_b vdd vlogic 0 lvlup
 xls_sample sample_lv sample sample_b vdd vlogic 0 lvlup
 xcds in vclamp clamp clamp_b sample_b vbn x hold vdd 0 cds
 
+* wire loads on x and hold, as the top level estimates them
+cw_x x 0 5f
+cw_hold hold 0 3f
+
 * column buffer as the load on hold
 ibias vdd ibias 1u
 xbias ibias vdd 0 vbp vbn vbc vdd 0 bias

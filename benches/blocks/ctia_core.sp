@@ -27,9 +27,15 @@ cpd inn vdd 0.5p
 xcore inn vcm out rst rst_b t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vbp vbn vdd 0 ctia_core
 ccl out 0 2.4p
 
-.tran 20n 100u
+.tran 20n 40u
 .meas tran out_start find v(out) at=10u
-.meas tran out_end find v(out) at=90u
-.meas tran cf_ff param='isig*80e-6/(out_start-out_end)*1e15'
+.meas tran out_end find v(out) at=30u
+.meas tran cf_ff param='isig*20e-6/(out_start-out_end)*1e15'
 .meas tran out_reset_v find v(out) at=4u
+
+* Summing node in reset and while the output ramps: the OTA needs an input that grows with
+* the ramp rate, and the charge that it leaves on the input capacitance misses the output.
+.meas tran inn_reset_v find v(inn) at=4u
+.meas tran inn_ramp_v avg v(inn) from=15u to=25u
+.meas tran ota_time_ns param='(inn_ramp_v-inn_reset_v)*20e-6/(out_start-out_end)*1e9'
 .end

@@ -1,10 +1,15 @@
 * BETSI control logic through d_cosim
 
 * Clock from the bench, rising at whole microseconds, straight into the logic's input
-* bridge. No analog block sees it, and a kit buffer here cost three quarters of the run
-* time in its own edges.
-vclk clk_src 0 pulse(0 {vlogic} 1u 2n 2n 0.498u 1u)
+* bridge. No analog block sees it. Its edges are smooth (tanh of a sine, about 6 ns from 10
+* to 90 %), so they set no breakpoints of their own, and vtick marks each rising edge 1 ns
+* after its crossing, so the bridge reads it there. A pulse clock's two corners an edge
+* cost twice the time points of the whole run. The falling edge, which the logic ignores,
+* is read at the next time point; a step limit under 0.5 us keeps one in each low half.
+bclk clk_src 0 v=(time < 0.75u) ? 0 : {vlogic}*0.5*(1+tanh(40*sin(6.283185307e6*time)))
 rclk clk_src clk 50
+vtick tick 0 pwl(0 0 1.001u 0 2.001u 1 3.001u 0) r=1.001u
+rtick tick 0 1k
 
 * enable and integrate from the array controller
 ren en_src en_in 50

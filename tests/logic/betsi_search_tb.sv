@@ -19,8 +19,8 @@ module betsi_search_tb;
   real octa, x, hold, out, c_effective;
 
   logic loaded;
-  real vcm, vclamp, vref, ota_gain, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
-  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, g_sf, v_sf, cmp_offset, i_dark;
+  real vcm, vclamp, vref, ota_gain, ota_time, c_in, c_fixed, c_bit0, c_bit1, c_bit2, c_bit3, c_bit4;
+  real i_cal, t_clock, g_cds, pedestal, pedestal_slope, pedestal_curve, clamp_pedestal, g_sf, v_sf, cmp_offset, i_dark;
 
   betsi_params params (.*);
 
@@ -82,8 +82,8 @@ module betsi_search_tb;
       else parked += bit_step(b);
     c_eff  = feedback + (feedback + c_in + parked) / ota_gain;
     charge = i_cal * 3.0 * t_clock + (light + i_dark) * 10.0 * t_clock;
-    level  = vclamp - g_cds * charge / c_eff;
-    return level + pedestal + pedestal_slope * (level - vclamp);
+    level  = vclamp + clamp_pedestal - g_cds * charge / c_eff;
+    return level + pedestal + pedestal_slope * (level - vclamp) + pedestal_curve * (level - vclamp) ** 2;
   endfunction
 
   // a bit is kept when the comparator reads the held level at or below VREF
@@ -195,8 +195,9 @@ module betsi_search_tb;
           $sformatf("integrate %0d: clamp and sample opened", cycles));
     check($abs(t_int - cycles * t_clock) < 1e-12,
           $sformatf("integrate %0d: T_int %0.3f cycles", cycles, t_int / t_clock));
-    want_x = vclamp - g_cds * (current + i_dark) * cycles * t_clock / c_effective;
-    want_hold = want_x + pedestal + pedestal_slope * (want_x - vclamp);
+    want_x = vclamp + clamp_pedestal - g_cds * (current + i_dark) * cycles * t_clock / c_effective;
+    want_hold = want_x + pedestal + pedestal_slope * (want_x - vclamp)
+        + pedestal_curve * (want_x - vclamp) ** 2;
     check($abs(hold - want_hold) < 1e-9,
           $sformatf("integrate %0d: hold %0.6f V, charge over T_int gives %0.6f V", cycles, hold,
                     want_hold));
