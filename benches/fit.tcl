@@ -47,11 +47,22 @@ proc write_deck {source name extra} {
         }
         lappend rest $line
     }
+    set text [join $rest \n]
+
+    # ngspice folds the case of a cosimulation's path, so link it into the run folder
+    set index 0
+    foreach {all path} [regexp -all -inline {sim_args=\["([^"]+)"\]} $text] {
+        set link [file join $folder cosim$index.vvp]
+        file delete $link
+        file link -symbolic $link $path
+        set text [string map [list $all "sim_args=\[\"./cosim$index.vvp\"\]"] $text]
+        incr index
+    }
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "$title\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\""
     puts $channel ".include \"$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""
-    puts $channel [join $rest \n]
+    puts $channel $text
     puts $channel ".param vdd=$vdd vlogic=$vlogic $extra\n.end"
     close $channel
     return $deck

@@ -181,19 +181,98 @@ dark integration of the same length to remove the reset, clamp and sample offset
 Performance
 -----------
 
-RESULTS
+The table gives every row of the specification and the project's own rows, with the worst
+value at each corner, from the last whole sign-off run (RUNNAME). The transistor benches
+simulate the core as extracted from its layout and the other blocks from their schematics with
+estimated wire loads; the gain error row's worst is over the three fixed-capacitor skews, and
+the mismatch row's over eight seeded samples at tt. The model and frame rows come from the
+real-number model fitted to block runs at the same corner.
+
+.. include:: results_table.rst
+
+The search ends at these codes (``channel``, same run):
+
+CODES
+
+Power is XXPOWER at tt during integration, both supplies, of which XXVLOGIC at VLOGIC (the
+level shifters and the kit buffers that stand for the logic's outputs). The core is 251.7 by
+95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted layout
+(``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core,
+routed with no violation (``flow``).
 
 Curves
 ------
 
-PLOTS
+The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run.
+
+.. figure:: search_trace.png
+
+   Calibration at tt with the fixed capacitor nominal (``channel``, rerun with its waveforms
+   saved). Each step resets the integrator, integrates the 120 fC reference and compares the
+   held result with VREF; the trim code changes only in reset.
+
+.. figure:: gain_error.png
+
+   Gain error after calibration at every corner and skew (``channel``). The dashed lines are
+   the limits.
+
+.. figure:: inl.png
+
+   Residuals of eight held integrations from 0 to 1.4 V against their best-fit line (``inl``).
+
+.. figure:: noise.png
+
+   Output noise density in integration after the CDS weighting for T = 1 ms, from .noise
+   (``noise``). The track-mode noise of ``hold`` adds to the integral.
+
+.. figure:: loop.png
+
+   CTIA loop gain at ff_hot, the corner with the least phase margin, in reset and in
+   integration at codes 0 and 31 (``loop``).
+
+.. figure:: frame.png
+
+   Gain of the 2,880 calibrated channels of a frame at tt against their mean (``frame``, model).
+
+.. figure:: ctia_core_layout.png
+
+   The drawn core: the common-centroid array of 30 fixed and 31 trim units in its ring of
+   dummies at the left, the OTA and its switches in the middle and the Miller capacitor at the
+   right (``make picture``).
 
 Model, frame and logic
 ----------------------
 
-MODEL
+The real-number model in ``model/`` writes the channel as its equations and runs the control
+logic ``betsi_ctrl`` as it is, so its search is the search on silicon. At every corner the
+``model`` bench fits it to that corner's block runs (OTA gain and input per ramp rate, the
+capacitance of each trim bit, the calibration current, the CDS gain with its clamp and sample
+pedestals as the core drives it, the follower and the comparator offset) and compares its
+calibrated gain with a whole-channel run on transistors. The ``frame`` bench images 36 by 80
+channels in the model, each with its own capacitor, mirror and comparator mismatch, with sigmas
+that mismatch runs of the blocks measure at the same corner. The model, its parameters and its
+drivers are described in the document Real-number model.
+
+``betsi_ctrl`` has a self-checking testbench around the model (``logic``), which checks the
+search against the ideal code over fixed-capacitor skews and comparator offsets, T_int against
+the cycles of INTEGRATE, trim moving only in reset and EN dropped mid-search, and a reset test
+that counts unknown outputs. It is implemented with the kit's stock OpenROAD flow and timed in
+OpenSTA at the slow and fast corners with a 5 % derate (``flow``); the document Control logic
+implementation gives the settings.
 
 Limitations
 -----------
 
-LIMITS
+- The logic's own supply current is not in the power figure. The channel and power benches run
+  the logic in Icarus through ngspice's d_cosim, and the routed netlist on the kit's transistors
+  stopped with 'timestep too small' within 12 us at every setting tried (Design notes, Logic on
+  transistors in the power bench). The synthesised logic holds 152 cells at 1 MHz.
+- The read noise is an estimate from .noise: ngspice has no periodic noise analysis. The CTIA's
+  output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
+  the track-mode noise of ``hold`` and the dark current's shot noise are added.
+- Only the core is drawn. The other blocks are simulated from their schematics with estimated
+  wire loads.
+- The stretch limits (1.5 % gain error and 0.5 mV noise) are missed.
+- The gain is trimmed at the level of the calibration step. Because the trim step is about
+  2.4 %, the gain after calibration lies within about half a step of 10 mV/pA, and where the
+  target falls near a code boundary, mismatch splits a frame between two codes.

@@ -293,18 +293,28 @@ Model gain against the transistors
 
 The first fit of the model calibrated to the same code as the transistors at tt (11) and gave
 a gain 0.82 % above theirs, near the 1 % of ``model_match``. A trace of the ``channel`` deck at
-tt (a copy saving ``x``, ``hold`` and ``inn``, not kept) showed the CDS following the CTIA
-output with 0.978 in the channel and 0.982 in ``cds_block``, because the block bench left out
-the 5 fF and 3 fF wire loads on ``x`` and ``hold`` that the top level estimates. The block bench
-now carries them. The trace also showed ``inn`` 0.7 mV higher while the output ramps (the
-Miller capacitor's current at 10 mV/us), whose charge on the photodiode misses the feedback
-capacitor. ``ctia_core_block`` now measures that input per output ramp rate (71 ns at tt) and
-the model's integrator keeps the charge on its input, settling with (Cin + Cf) times that time
-over Cf. Most of it is in place before the clamp opens, so it moves the model's gain by only
-0.07 % (``make model-typical``). The difference at tt fell to 0.58 % (``model`` at tt). The rest
-comes from the sample pedestal, which in the channel is about 5.7 mV smaller at the end of a
-signal integration than at the end of a dark one, where ``cds_block`` finds 1 mV over the same
-levels, ramping or not. Its cause was not found.
+tt (a copy saving ``x``, ``hold`` and ``inn``, not kept) showed three causes. The CDS followed
+the CTIA output with 0.978 in the channel and 0.982 in ``cds_block``, which left out the 5 fF
+and 3 fF wire loads on ``x`` and ``hold`` that the top level estimates; the block bench now
+carries them. The sample pedestal at ``x`` near 0.3 V was -4 mV in the channel and -8 mV in
+``cds_block``, while both gave -9 mV at 1.5 V: driven by the core rather than by a 5 kOhm source,
+``x`` takes the switch's charge differently. And ``inn`` sat 0.7 mV higher while the output
+ramped (the Miller capacitor's current at 10 mV/us), a charge that misses the feedback
+capacitor but is mostly in place before the clamp opens (0.07 % of gain in the model).
+
+The model's CDS is therefore fitted from ``benches/model/cds_in_loop.sp``, where the extracted
+core drives the CDS through a calibration step at five charges: its gain, the pedestal as a
+parabola in ``x`` - VCLAMP, and the clamp switch's own pedestal (``x`` starts 3.6 mV above
+VCLAMP at tt). The same run scales the array to the capacitance that the 120 fC step sees at
+code 12 (0.9996 of the small-signal value at tt), and ``ctia_core_block`` gives the OTA's input
+per output ramp rate. With the parabola alone, the model still ended at code 8 at ss_cold where
+the transistors ended at 7 (2.5 % apart): at code 8 the held step lay 2.6 mV below VREF in the
+model and above it on transistors. The clamp pedestal closed that gap, and the model then matched
+the transistors' codes and gains to 0.09 % at tt, 0.08 % at ss_cold and 0.15 % at ff_hot
+(``model`` at each corner). At tt and ss_cold the held step at the deciding trial lies within a
+millivolt of VREF, so the clamp and sample pedestals at the compare level decide the code. That
+is the likely cause of the slow corners' rounding sitting about 1.7 % above tt's, which the
+earlier traces of pedestal, follower and comparator had not explained.
 
 Comparator offsets for the frame
 --------------------------------

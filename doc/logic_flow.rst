@@ -41,7 +41,9 @@ leaves these files there:
 
 The flow's own ``6_final.v``, which OpenSTA reads, has no supply pins. Note that the flow's
 ``make lvs`` fails as installed, so the script does not call it, and no DRC or LVS of the GDS
-is run. The netlist with supply pins has not been simulated yet.
+is run. The netlist with supply pins was run on the PDK's stdcell transistors for the
+power figure, but ngspice stopped with 'timestep too small' within 12 us (see the design notes,
+Logic on transistors in the power bench).
 
 Flow settings
 -------------

@@ -43,13 +43,17 @@ integral of that current, and the output falls:
 
 .. code-block:: text
 
-   octa   = VCM - Q / Cf_eff
+   octa   = VCM - Q / Cf_eff + v_inn * (Cin + Cf) / Cf
    Cf_eff = Cf + (Cf + Cin) / A
    Cf     = c_fixed + sum of c_bitK over the selected trim bits
    Cin    = c_in + sum of c_bitK over the parked trim bits
+   v_inn' = (I - Cf * v_inn / ota_time) / (Cin + Cf)
 
 A is the OTA's DC gain. A parked trim capacitor is switched to VCM, so it loads ``inn`` and not
-the feedback.
+the feedback. While the output ramps, the OTA needs an input v_inn that settles to
+I * ota_time / Cf with the time constant (Cin + Cf) * ota_time / Cf, and the charge that it
+leaves on Cin and Cf misses the output. ``ota_time`` is the inverse of the OTA's unity-gain
+angular frequency, so the term vanishes once the current stops.
 
 While ``clamp`` is high the CDS holds ``x`` at VCLAMP. When the clamp opens, ``x`` follows the
 CTIA output from the level it had at that moment, and while ``sample`` is high ``hold`` follows
@@ -57,8 +61,8 @@ CTIA output from the level it had at that moment, and while ``sample`` is high `
 
 .. code-block:: text
 
-   x    = VCLAMP + g_cds * (octa - octa at the clamp opening)
-   hold = x + pedestal + pedestal_slope * (x - VCLAMP)
+   x    = VCLAMP + clamp_pedestal + g_cds * (octa - octa at the clamp opening)
+   hold = x + pedestal + pedestal_slope * (x - VCLAMP) + pedestal_curve * (x - VCLAMP)^2
    OUT  = g_sf * hold + v_sf
 
 The comparator's replica follower copies VREF through the same follower, so the comparator
@@ -78,8 +82,8 @@ per 1 ms is (out_dark - out_signal) / (I T_int), given in mV per pA (1 pA for 1 
 
 Note that the CTIA is evaluated at every rising clock edge as well as at every change of its
 inputs. The CDS switches move just after a clock edge and must read the output of that instant.
-The model has no output swing limit, no settling, no noise, no clamp charge injection and no
-comparator kickback.
+The model has no output swing limit, no settling of the loop beyond ``ota_time``, no noise and
+no comparator kickback. The latch's own offset is not in ``cmp_offset``.
 
 Parameters
 ----------
@@ -112,22 +116,28 @@ lie above VREF.
      - OTA open-loop DC gain A
      - V/V
      - ``ctia_core_gain`` (gain_db), extracted core
+   * - ``ota_time``
+     - OTA input per output ramp rate
+     - s
+     - ``ctia_core_block`` (ota_time_ns, from ``inn`` in reset and while the output ramps)
    * - ``c_in``
      - capacitance at ``inn`` besides the array: photodiode, OTA input, wiring
      - F
-     - the fixture's 0.5 pF photodiode plus an estimate; no block run gives it yet
+     - the fixture's 0.5 pF photodiode; the OTA input and wiring are left out, as their
+       share of the gain is below 0.001 %
    * - ``c_fixed``
      - fixed feedback capacitor
      - F
-     - ``ctia_core_caps`` (cf_fixed_ff), extracted core
+     - ``ctia_core_caps`` (cf_fixed_ff), extracted core, scaled by the large-signal ratio from
+       ``cds_in_loop``
    * - ``c_bit0`` to ``c_bit4``
      - step of each trim bit
      - F
-     - ``ctia_core_caps`` (step0_ff to step4_ff), extracted core
+     - ``ctia_core_caps`` (step0_ff to step4_ff), scaled as ``c_fixed``
    * - ``i_cal``
      - calibration current
      - A
-     - ``cal_isrc_block`` (cal_na)
+     - ``cal_current`` (the source at VCM, operating point)
    * - ``t_clock``
      - clock period
      - s
@@ -135,11 +145,15 @@ lie above VREF.
    * - ``g_cds``
      - CDS gain from ``octa`` to ``x``
      - V/V
-     - ``cds_block`` (cds_gain)
-   * - ``pedestal``, ``pedestal_slope``
-     - sample pedestal at ``x`` = VCLAMP, and its change per volt of ``x - VCLAMP``
-     - V, V/V
-     - ``cds_block`` (pedestal_mv at four levels, line fitted against ``hold_before``)
+     - ``cds_in_loop`` (cds_gain, the extracted core driving the CDS)
+   * - ``clamp_pedestal``
+     - ``x`` above VCLAMP once the clamp opens
+     - V
+     - ``cds_in_loop`` (level with no charge)
+   * - ``pedestal``, ``pedestal_slope``, ``pedestal_curve``
+     - sample pedestal at ``x`` = VCLAMP, and its change with ``x - VCLAMP``
+     - V, V/V, V/V2
+     - ``cds_in_loop`` (pedestal_mv at five levels, parabola fitted)
    * - ``g_sf``, ``v_sf``
      - column follower gain and level shift
      - V/V, V
@@ -147,15 +161,15 @@ lie above VREF.
    * - ``cmp_offset``
      - comparator offset referred to ``hold``
      - V
-     - ``comparator_block`` (offset_mv)
+     - the comparator at its preamplifier (operating points with ``hold`` 2 mV either side)
    * - ``i_dark``
      - photodiode dark current
      - A
      - the fixture's dark current at the corner's temperature
 
-``tests/cases/model_tt.params`` holds the values at tt. Each comes from the block run named in
-the table at tt (``signoff sim`` with ``--samples 0``); the core's runs are those of
-``signoff/core.toml``.
+The ``model`` bench (``benches/model.tcl``, with the block runs in ``benches/fit.tcl``) makes
+these runs at the corner being signed off and writes the file. ``tests/cases/model_tt.params``
+holds the values that it wrote at tt, each with its run named beside it.
 
 Running the model
 -----------------
@@ -204,20 +218,30 @@ file the model gave these figures (``make model-typical``, and the driver with `
      - Gain
      - Gain error
    * - -15 %
-     - 16
-     - 9.954 mV/pA
-     - -0.46 %
+     - 15
+     - 10.070 mV/pA
+     - +0.70 %
    * - 0
      - 11
-     - 10.039 mV/pA
-     - +0.39 %
+     - 9.953 mV/pA
+     - -0.47 %
    * - +15 %
      - 6
-     - 10.176 mV/pA
-     - +1.76 %
+     - 10.088 mV/pA
+     - +0.88 %
 
-Calibration ends 123.5 us after EN and T_int is 100.0 us. These model figures are not yet
-compared with the transistors' at the same corner, which ``make model`` will do.
+Calibration ends 123.5 us after EN and T_int is 100.0 us. The transistors end on the same
+three codes at tt (``channel``).
+
+Against the transistors
+-----------------------
+
+``make model`` (or ``make model CORNER=ss_cold``) runs the ``model`` bench at one corner: the
+block runs above, the whole channel on transistors at the nominal fixed capacitor (the
+``channel`` deck inside the bench, since benches share no results), and the model with the
+parameters just written. It prints the parameter table with each value's run, both codes and
+gains, and ``error_pct``, the difference of the model's calibrated gain from the transistors'.
+The ``model_match`` row holds it to 1 % at every corner.
 
 ``make test-meas`` also runs ``tests/model.test``. It checks the driver's figures at typical,
 and that a missing, unknown, garbled or repeated parameter, a missing file, a missing output
@@ -255,8 +279,13 @@ The sigma file has the same form as the parameter file, with three names:
      - sigma of the comparator offset at ``hold``
      - V
 
-``tests/cases/frame_tt.sigmas`` takes the unit's sigma from the kit's cap_cmim mismatch model
-and the other two from the gain-spread budget, since neither block has had a mismatch run yet.
+The ``frame`` bench (``benches/frame.tcl``, ``make frame``) measures the three sigmas at the
+corner being signed off, on the kit's mismatch models with a fixed seed: 40 separate 1.14 by
+1.15 um units in one AC run, 40 separate calibration sources in one operating point, and 16
+comparators, each with its own bias cell and column follower, read at the preamplifier in a deck
+of its own. It then runs the frame with the model parameters of the same corner.
+``tests/cases/frame_tt.sigmas`` holds typical values for the driver's tests, taken from the
+kit's cap_cmim mismatch model and the gain-spread budget.
 
 The frame prints the code histogram, the channel farthest from the frame mean (row, column,
 code and gain), ``gain_mean_mv_pa`` and ``gain_spread_pct``, the rms of gain / mean - 1 over
@@ -270,19 +299,20 @@ the frame in percent. It writes ``gain_map.txt`` (one line a row, in mV/pA) and
    * - Figure
      - Value
    * - gain_spread_pct
-     - 0.147 %
+     - 1.23 %
    * - gain_mean_mv_pa
-     - 10.040
+     - 10.080
    * - Codes
-     - 10 (1 channel), 11 (2878), 12 (1)
+     - 10 (1430 channels), 11 (1450)
    * - Farthest channel
-     - row 32, column 56, code 10, 10.300 mV/pA (+2.59 % from the mean)
+     - row 32, column 42, code 11, 9.910 mV/pA (-1.70 % from the mean)
    * - CPU time
-     - 19 s for the whole frame
+     - 28 s for the whole frame
 
-Nearly every channel ends on the same code, so the spread is mostly that of the feedback
-capacitance itself. A channel whose mismatch moves it across a code boundary lands about one
-trim step (2.5 %) away from the others.
+At tt the calibration step at code 11 lies within a millivolt of VREF, so the mismatch splits
+the frame between codes 10 and 11, and the spread is close to half a trim step. Where the
+target lies between two codes, nearly every channel ends on the same code and the spread is
+mostly that of the feedback capacitance itself.
 
 Logic bench
 -----------

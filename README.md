@@ -21,8 +21,11 @@ blocks are sg13_hv MOS at 3.3 V and the logic is sg13g2_stdcell at 1.2 V.
 
 Every block is on transistors. The core (the OTA with its feedback and trim MIMs in one
 common-centroid array) is drawn in Magic and signed off on its own, and the channel benches
-simulate its extracted netlist; the other blocks are schematics. What is not built or not met
-stands in `signoff/pending`, which every test run prints.
+simulate its extracted netlist; the other blocks are schematics. A real-number model of the
+channel, driven by the control logic itself, is fitted to block runs at every corner and images
+a frame of 36 by 80 channels. The logic goes through the kit's stock OpenROAD flow. What is not
+built or not met stands in `signoff/pending`, which every test run prints. The datasheet,
+written as a user guide with its plots, is `doc/datasheet.rst`.
 
 ## Results
 
@@ -77,7 +80,7 @@ CPU-minutes that a 2-core machine needs to stay well inside CI's time. The slowe
 ## Use
 
 You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Magic, Netgen,
-KLayout, Tcl), a Python with the klayout module (`$PYTHON_EXE`, else `python3`) and the IHP
+KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Python with the klayout module (`$PYTHON_EXE`, else `python3`) and the IHP
 SG13G2 PDK under `$PDK_ROOT`. You also need `signoff`, the sign-off command of this kind of
 machine: `make test` runs it on every configuration in `signoff/`, and only a run whose last
 line is `SIGNOFF PASS` is signed off. Until the pending list is empty the last line of the
@@ -94,6 +97,12 @@ make test         # build, the own tests, then signoff run on every configuratio
 |---|---|
 | `make typical` | the `channel` bench at tt with the fixed capacitor nominal; prints the code, cal_time_us and gain_error_pct |
 | `make cal CF_SKEW=-15` | the same with the fixed feedback capacitor off by CF_SKEW percent |
+| `make model` | the `model` bench at tt (or `CORNER=ss_cold`): block runs, the model fitted to them, and the whole channel on transistors; prints both gains and error_pct |
+| `make frame` | the `frame` bench at tt (or `CORNER=...`): block mismatch runs, then 36 x 80 channels in the model; prints gain_spread_pct and the code histogram |
+| `make model-typical` | the model alone with the parameters in `tests/cases/model_tt.params` |
+| `make logic` | the logic bench: the search bench around the model and the reset test in Icarus |
+| `make flow` | the control logic through the kit's OpenROAD flow and OpenSTA at slow and fast (about 3 CPU-minutes) |
+| `make plots` | the datasheet's plots in `doc/` from the last `signoff run signoff/betsi.toml` (installs gnuplot if missing) |
 | `make layout` | draws the core with `layout/ctia_core.tcl` in Magic, then DRC, LVS and extraction through `signoff` |
 | `make picture` | redraws `doc/ctia_core_layout.png` from the drawn core |
 | `make netlists` | netlists `cells/*.sch` with xschem into `build/cells/` |
@@ -101,7 +110,7 @@ make test         # build, the own tests, then signoff run on every configuratio
 | `make test-rtl` | the self-checking Icarus testbench of `betsi_ctrl` |
 | `make test-meas` | the Tcl tests of the measurement scripts |
 | `make crossed` | each leaf cell's block bench at six crossed corners (`signoff/crossed/`), outside CI |
-| `make test` | all of the above but `picture` and `crossed`, then `signoff run` and the pending list |
+| `make test` | the builds and the own tests, then `signoff run` on every configuration and the pending list |
 
 To run one bench at one corner while you work, use
 `signoff sim signoff/betsi.toml BENCH --corner tt`.
@@ -172,24 +181,26 @@ crossed corners included (`cds_block`). T_int is measured to the fall of that ga
 | `layout/` | `ctia_core.tcl`, the Magic script that draws the core, and the scripts that mark its resistor and draw its picture |
 | `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads of the blocks that are not drawn |
 | `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | the transistor benches, their fixture, and `blocks/` for each leaf cell |
+| `model/` | the real-number model, one module a file, its frame top and their Tcl drivers |
+| `flow/` | the OpenROAD flow script for `betsi_ctrl`, its configuration, constraints and timing scripts |
+| `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), and the model, frame and logic benches |
 | `benches/meas/` | measurement scripts in Tcl |
 | `signoff/` | the locked limits, the channel's configuration, the core's (`core.toml`), the crossed corners (`crossed/`) and the pending list |
-| `tests/` | Tcl tests of the measurements, the logic testbench, and the planted faults |
-| `doc/` | the design review table, the design notes, the crossed-corner runs and the picture of the core |
+| `tests/` | Tcl tests of the measurements and drivers, the logic testbenches, and the planted faults |
+| `doc/` | the datasheet and its plots (`plots.tcl`), the model and logic-flow documents, the design review table, the design notes, the crossed-corner runs and the picture of the core |
 
 ## Verification
 
 `signoff run signoff/betsi.toml` runs every bench at the five corners of the limits file (tt,
 ss_cold, ss_hot, ff_cold, ff_hot), the `channel` bench also with the fixed capacitor skewed by
--15 and +15 % and in eight seeded mismatch samples at tt, and the planted fault. The core
-(`ctia_core`) is simulated as extracted from its layout, with its own wiring; the other cells
-are schematics with estimated wire loads. The noise figure is an estimate from .noise, because
-ngspice has no periodic noise analysis: the CTIA's output noise in integration is weighted by
-the CDS transfer 4 sin^2(pi f T) with T = 1 ms, the track-mode noise of `hold` is added, and the
-dark current's shot noise enters as a resistor of 2kT/(qI) from `inn` to VCM. The logic in
-`channel` and `power` runs in Icarus through d_cosim, so the power figure does not hold the
-logic's supply current.
+-15 and +15 % and in eight seeded mismatch samples at tt, the logic and flow benches once, and
+the planted faults. The core (`ctia_core`) is simulated as extracted from its layout, with its
+own wiring; the other cells are schematics with estimated wire loads. The noise figure is an
+estimate from .noise, because ngspice has no periodic noise analysis: the CTIA's output noise in
+integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, the track-mode noise
+of `hold` is added, and the dark current's shot noise enters as a resistor of 2kT/(qI) from
+`inn` to VCM. The logic in `channel` and `power` runs in Icarus through d_cosim, so the power
+figure does not hold the logic's own supply current (on the pending list).
 
 `signoff run signoff/core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an
 LVS match of the extracted layout against `cells/ctia_core.sch`, and the OTA's DC gain on the
@@ -204,11 +215,19 @@ which LVS must catch.
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
 | `noise` | .noise in integration and in track mode, with the dark current's shot noise | noise_mv, out_op_v |
 | `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31, with the calibration source on `inn` | pm_reset_deg, pm_int_deg, out_op_v |
+| `model` | block runs at the corner (OTA gain and input per ramp rate, trim capacitances, calibration current, the CDS driven by the core, follower, comparator offset), the model fitted to them, and the whole channel on transistors | error_pct, both codes and gains |
+| `frame` | the same block runs, mismatch runs of 40 feedback units, 40 calibration sources and 16 comparators, then 36 x 80 channels in the model | gain_spread_pct, the sigmas, the code histogram |
+| `logic` | the search bench around the model and the reset test, compiled from source in Icarus | failures, unknown_outputs |
+| `flow` | the kit's stock OpenROAD flow on `betsi_ctrl` at 1 MHz, then OpenSTA at the slow and fast Liberty with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
 | `cal_isrc_block` | the calibration source from power-up (supply ramped in 5 us), read at the first trial, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na |
 | `comparator_block` | the comparator strobed as in the channel: 1 and 2 mV after decisions of the other sign, small, -250 mV or +500 mV, then a 0.5 mV staircase | wrong_decisions (row `comparator_memory`), offset_mv |
 | `ctia_core_gain` (core) | the OTA's open-loop DC gain, in reset, on the extracted core | gain_db (row `ota_gain`, at least 70 dB) |
 
 The rows `reference_settled` and `comparator_memory` are the project's own, beside the locked
-rows. The planted fault `tests/faults/miller_on_diode_node.patch` returns the OTA's Miller
-branch to the mirror's diode node in both the schematic and the layout script, so that LVS
-still matches; `loop` must then fail its phase margin row.
+rows. Three planted faults guard the channel's configuration, each a patch that a test applies
+to a copy: `miller_on_diode_node.patch` returns the OTA's Miller branch to the mirror's diode
+node in both the schematic and the layout script, so that LVS still matches, and `loop` must
+fail its phase margin in reset; `small_mirror_devices.patch` draws the calibration mirror's
+stacks from units of a hundredth of the area, and `frame` must find the gain spread over its
+limit; `search_keeps_wrong_decision.patch` keeps a trial bit on the wrong comparator decision,
+and `logic` must count failures.
