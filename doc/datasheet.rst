@@ -182,7 +182,7 @@ Performance
 -----------
 
 The table gives every row of the specification and the project's own rows, with the worst
-value at each corner, from the last whole sign-off run (RUNNAME). The transistor benches
+value at each corner, from the last whole sign-off run (``.ci/run`` on commit 0083a02, ``signoff run signoff/betsi.toml``). The transistor benches
 simulate the core as extracted from its layout and the other blocks from their schematics with
 estimated wire loads; the gain error row's worst is over the three fixed-capacitor skews, and
 the mismatch row's over eight seeded samples at tt. The model and frame rows come from the
@@ -192,10 +192,40 @@ real-number model fitted to block runs at the same corner.
 
 The search ends at these codes (``channel``, same run):
 
-CODES
+.. list-table::
+   :header-rows: 1
 
-Power is XXPOWER at tt during integration, both supplies, of which XXVLOGIC at VLOGIC (the
-level shifters and the kit buffers that stand for the logic's outputs). The core is 251.7 by
+   * - Corner
+     - cf_skew -15 %
+     - cf_skew 0
+     - cf_skew +15 %
+   * - tt
+     - 15, +0.78 %
+     - 11, -0.38 %
+     - 6, +0.98 %
+   * - ss_cold
+     - 12, +0.06 %
+     - 7, +2.19 %
+     - 3, +1.82 %
+   * - ss_hot
+     - 12, +0.01 %
+     - 7, +2.15 %
+     - 3, +1.78 %
+   * - ff_cold
+     - 19, +1.13 %
+     - 14, +1.23 %
+     - 9, +1.56 %
+   * - ff_hot
+     - 19, +1.06 %
+     - 14, +1.14 %
+     - 9, +1.47 %
+
+The model ends on the same code as the transistors at every corner, and its calibrated gain
+differs from theirs by at most 0.16 % (``model``).
+
+Power is 52.7 uW at tt during integration, almost all of it at VDD; VLOGIC draws 2.6 nW there
+(the level shifters and the kit buffers that stand for the logic's outputs, all static). The
+logic's own supply current is not in the figure (see Limitations). The core is 251.7 by
 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted layout
 (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core,
 routed with no violation (``flow``).

@@ -243,7 +243,11 @@ points and 40,200 iterations, the calibration time is unchanged and the gain mov
 What remains is about 85 points at each of the 69 switching events of the logic, and the
 device models take 85 % of the time. A relative tolerance of 2e-4 cut the iterations by a
 further 13 %, but a whole run then stalled with 'timestep too small' at 0.2 ns (ff_hot, -15)
-and at 88 us (a mismatch sample at tt), so it stays at 1e-4. The kit buffers on the logic's
+and at 88 us (a mismatch sample at tt), so it stays at 1e-4. Feeding EN and INTEGRATE
+straight into the input bridge as well, without their kit buffers, made the run at ff_hot, -15
+stall at 0.2 ns at either tolerance; with the buffers back on those two inputs it ran (a copy of
+that deck, 5 us). A 1 us step limit in ``inl`` took 16 % off its time and moved the INL at
+ff_cold from 0.112 to 0.104 %; it was not kept. The kit buffers on the logic's
 outputs are a sixth of the channel's devices; they stay, because they drive the level shifters
 as the cells will.
 

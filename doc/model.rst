@@ -309,6 +309,12 @@ the frame in percent. It writes ``gain_map.txt`` (one line a row, in mV/pA) and
    * - CPU time
      - 28 s for the whole frame
 
+In the last whole run the ``frame`` bench measured a unit sigma of 0.67 %, a mirror sigma of
+0.18 to 0.23 % and a comparator sigma of 1.84 to 1.91 mV, and a spread of 1.24 % (tt), 1.18 %
+(ss_cold), 1.08 % (ss_hot), 0.27 % (ff_cold) and 0.11 % (ff_hot). With the planted fault, whose
+mirror stacks have a hundredth of the area, the mirror's sigma rose to 1.8 to 2.1 % and the
+spread to 2.0 to 2.35 % at every corner (``.ci/run`` on commit 0083a02, faults check).
+
 At tt the calibration step at code 11 lies within a millivolt of VREF, so the mismatch splits
 the frame between codes 10 and 11, and the spread is close to half a trim step. Where the
 target lies between two codes, nearly every channel ends on the same code and the spread is

@@ -71,7 +71,7 @@ file mkdir $work
 proc gnuplot {name script} {
     global work out
     set path [file join $work $name.gp]
-    spew $path "set terminal png size 640,400 font ',10'\nset output '[file join $out $name.png]'\nset grid\n$script\n"
+    spew $path "set terminal png size 640,400 font ',10' noenhanced\nset output '[file join $out $name.png]'\nset grid\n$script\n"
     if {[catch {exec gnuplot $path 2>@ stderr} message]} {
         fail "gnuplot $name: $message"
     }
@@ -139,14 +139,13 @@ dict for {name row} $rows {
     if {![dict exists $found $name]} {
         fail "values.csv has no $name"
     }
-    set limit [dict get $row limit]
-    if {$limit eq ""} {
-        set limit "reported"
-    }
-    if {[dict get $row stretch] && [dict get $row limit] ne ""} {
+    set limit [string trim "[dict get $row limit] [dict get $row unit]"]
+    if {[dict get $row limit] eq ""} {
+        set limit "reported, in [dict get $row unit]"
+    } elseif {[dict get $row stretch]} {
         append limit " (stretch)"
     }
-    append table "   * - ``$name``\n     - $limit [dict get $row unit]\n"
+    append table "   * - ``$name``\n     - $limit\n"
     foreach corner $corners {
         set worst ""
         foreach {where value} [dict get $found $name] {
@@ -188,7 +187,8 @@ set yrange \[-3.2:3.2\]
 set style data histograms
 set style histogram clustered gap 1
 set style fill solid 0.8 border -1
-set key bottom left title 'cf\\_skew (%)'
+set key outside right title 'cf_skew (%)'
+set datafile columnheaders
 set arrow from graph 0, first 3 to graph 1, first 3 nohead lw 2 dt 2
 set arrow from graph 0, first -3 to graph 1, first -3 nohead lw 2 dt 2
 plot '[file join $work gain_error.dat]' using 2:xtic(1) title '-15', '' using 3 title '0', '' using 4 title '+15'"
@@ -217,7 +217,7 @@ foreach corner $corners {
     lappend plot_lines "'[file join $work inl_$corner.dat]' using 1:2 with linespoints title '$corner'"
 }
 gnuplot inl "
-set title 'Held INL residuals over the 1.4 V swing (inl, core schematic)'
+set title 'Held INL residuals over the 1.4 V swing (inl, core extracted)'
 set xlabel 'integrated charge (fC)'
 set ylabel 'residual (% of 1.4 V)'
 set key bottom right
@@ -242,7 +242,9 @@ set title 'Output noise density after CDS weighting, T = 1 ms (noise, .noise est
 set xlabel 'frequency (Hz)'
 set ylabel 'uV/sqrt(Hz)'
 set logscale xy
-set format x '10^{%L}'
+set format x '1e%L'
+set format y '%g'
+set yrange \[1e-3:10\]
 set key bottom left
 plot [join $plot_lines ,]"
 
@@ -270,14 +272,14 @@ foreach {run label} {reset_0 {reset, code 0} reset_31 {reset, code 31} int_0 {in
     lappend phase_lines "'[file join $work loop_$run.dat]' using 1:3 with lines axes x1y2 dt 2 notitle"
 }
 gnuplot loop "
-set title 'CTIA loop gain at ff\\_hot (loop, core schematic; phase dashed)'
+set title 'CTIA loop gain at ff_hot (loop, core extracted); phase on the right axis'
 set xlabel 'frequency (Hz)'
 set ylabel 'loop gain (dB)'
 set y2label 'phase (deg)'
 set y2tics
 set ytics nomirror
 set logscale x
-set format x '10^{%L}'
+set format x '1e%L'
 set yrange \[-40:120\]
 set key top right
 plot [join $plot_lines ,], [join $phase_lines ,]"
@@ -318,7 +320,10 @@ plot '[file join $work frame.dat]' using 1:2 with boxes notitle"
 
 # Search trace at tt: rerun the channel deck of the last run with its waveforms saved
 note "search trace at tt: rerunning the channel deck (about 3 minutes)"
-set source [file join $spec channel tt_cf_skew_0.0]
+set source [lindex [glob -nocomplain -directory [file join $spec channel] tt_cf_skew_0 tt_cf_skew_0.0] 0]
+if {$source eq ""} {
+    fail "no channel run at tt cf_skew=0"
+}
 set trace [file join $work trace]
 file delete -force $trace
 file mkdir $trace
@@ -351,20 +356,31 @@ set count [llength $names]
 set values [regexp -all -inline {\S+} [lindex [regexp -inline {Values:\n(.*)$} $text] 1]]
 set data ""
 set vdd 3.3
+set code 12
+set candidate 12
+set since 0.0
 for {set index 0} {$index + $count < [llength $values]} {incr index [expr {$count + 1}]} {
     set row [lrange $values [expr {$index + 1}] [expr {$index + $count}]]
     set time [lindex $row 0]
     if {$time > 130e-6} break
-    set code 0
+    # Take a code once it has held for 50 ns, so that bits switching a few nanoseconds
+    # apart do not show as a passing code
+    set value 0
     foreach bit {4 3 2 1 0} {
         set level [lindex $row [lsearch -exact $names v(xchan.trim$bit)]]
-        set code [expr {$code * 2 + ($level > $vdd / 2)}]
+        set value [expr {$value * 2 + ($level > $vdd / 2)}]
+    }
+    if {$value != $candidate} {
+        set candidate $value
+        set since $time
+    } elseif {$time - $since >= 50e-9} {
+        set code $value
     }
     append data "[expr {$time * 1e6}] [lindex $row [lsearch -exact $names v(out)]] $code\n"
 }
 spew [file join $work trace.dat] $data
 gnuplot search_trace "
-set title 'Calibration at tt, cf\\_skew 0 (channel, core extracted)'
+set title 'Calibration at tt, cf_skew 0 (channel, core extracted)'
 set xlabel 'time (us)'
 set ylabel 'OUT (V)'
 set y2label 'trim code'

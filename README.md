@@ -30,24 +30,32 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the last whole sign-off run, `signoff run signoff/betsi.toml` as
-`make test` runs it in a clean clone (`.ci/run`), over the five corners tt, ss_cold, ss_hot,
-ff_cold and ff_hot. The core is simulated as extracted from its layout and every other block
-from its schematic; the worst value is given with where it occurred. The run leaves the whole
-table in `build/signoff/betsi/spec/table.md`.
+`make test` runs it in a clean clone (`.ci/run` on commit 0083a02), over the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
+layout and every other block from its schematic; the model rows come from the real-number model
+fitted to block runs at the same corner. The worst value is given with where it occurred. The
+run leaves the whole table in `build/signoff/betsi/spec/table.md`, and the datasheet gives every
+row at every corner.
 
 | Row | Worst | Where | Limit | Status |
 |---|---|---|---|---|
-| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 2.57 % | ss_cold, -15 | 3 % | met at all 15 points |
-| Main function at typical (`channel`) | 0.43 % | tt, code 11 | 3 % | met |
-| Main function at every corner (`channel`, cf_skew 0) | 2.18 % | ss_cold | 3 % | met |
-| Gain error under mismatch (`channel`, 8 seeds) | 0.60 % | tt, sample 2 | 3 % | met |
+| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 2.19 % | ss_cold, 0 | 3 % | met at all 15 points |
+| Main function at typical (`channel`) | 0.38 % | tt, code 11 | 3 % | met |
+| Main function at every corner (`channel`, cf_skew 0) | 2.19 % | ss_cold | 3 % | met |
+| Gain error under mismatch (`channel`, 8 seeds) | 2.06 % | tt, sample 4 | 3 % | met |
 | Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met |
+| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met, without the logic's own supply |
 | Gain error before trim, code 12 (`pretrim`) | 20.2 % | ff_cold, -15 | reported | |
 | INL over 1.4 V (`inl`, eight held integrations) | 0.11 % | ff_cold | 0.5 % | met |
 | Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met |
 | Phase margin in reset (`loop`) | 62.1 deg | ff_hot | 60 deg | met |
 | Phase margin in integration (`loop`) | 90.6 deg | ff_hot | 60 deg | met |
+| Model against transistors, calibrated gain (`model`) | 0.16 % | ff_cold | 1 % | met; same code as the transistors at every corner |
+| Gain spread over a 36 x 80 frame (`frame`, model) | 1.24 % | tt | 1.5 % | met |
+| Failed checks of the logic bench (`logic`) | 0 | | 0 | met |
+| Unknown outputs after reset (`logic`) | 0 | | 0 | met |
+| Routing violations (`flow`) | 0 | | 0 | met |
+| Setup and hold slack, slow and fast, 5 % derate (`flow`) | 249.4 ns, 0.103 ns | slow, fast | 0 ns | met |
 | Reference settled at the first trial (`cal_isrc_block`) | 0.073 % | ff_hot | 0.1 % | met |
 | Wrong comparator decisions (`comparator_block`) | 0 | every corner | 0 | met |
 | OTA DC gain, extracted core (`ctia_core_gain`, `signoff/core.toml`) | 105 dB | ff_hot | 70 dB | met |
@@ -56,26 +64,36 @@ The search ends at these codes, with these gain errors (`channel`, same run):
 
 | Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
 |---|---|---|---|
-| tt | 15, +0.72 % | 11, -0.43 % | 6, +0.92 % |
-| ss_cold | 11, +2.57 % | 7, +2.18 % | 3, +1.82 % |
-| ss_hot | 11, +2.49 % | 7, +2.11 % | 3, +1.75 % |
-| ff_cold | 19, +1.02 % | 15, -1.25 % | 9, +1.43 % |
-| ff_hot | 19, +1.02 % | 14, +1.11 % | 9, +1.44 % |
+| tt | 15, +0.78 % | 11, -0.38 % | 6, +0.98 % |
+| ss_cold | 12, +0.06 % | 7, +2.19 % | 3, +1.82 % |
+| ss_hot | 12, +0.01 % | 7, +2.15 % | 3, +1.78 % |
+| ff_cold | 19, +1.13 % | 14, +1.23 % | 9, +1.56 % |
+| ff_hot | 19, +1.06 % | 14, +1.14 % | 9, +1.47 % |
 
-VREF is centred at tt, where the three skews span -0.4 to +0.9 %. At the slow corners the
-rounding sits about 1.7 % higher than at tt, so the worst point, 2.57 %, is 0.17 % above the
-2.4 % that was aimed for, though within the 3 % limit; its cause is not found yet. The step
-is settled to within 0.45 mV at the CTIA output 2 us after each last trial's sample (settle_mv,
-worst at ss_hot). The stretch rows (1.5 % and 0.5 mV) are missed. The model, frame, logic and
-flow rows have no bench yet.
+The worst point, 2.19 %, is within the 2.4 % that was aimed for. At tt and ss_cold the held step
+at the deciding trial lies within a millivolt of VREF, so the clamp and sample pedestals at the
+compare decide the code, and mismatch at tt splits a frame between codes 10 and 11; the model
+reproduces this (see the design notes). The step is settled to within 0.42 mV at the CTIA
+output 2 us after each last trial's sample (settle_mv, worst at ss_hot). The stretch rows
+(1.5 % and 0.5 mV) are missed. The power figure holds the analog supply and the level shifters;
+the logic runs in Icarus in `channel` and `power`, and its own supply current is on the pending
+list (a transistor-level run of the routed logic stopped in ngspice; see the design notes).
 
 The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 (`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
+The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-The last whole run of `.ci/run` took 17 minutes on 8 cores and 124 CPU-minutes, over the 100
-CPU-minutes that a 2-core machine needs to stay well inside CI's time. The slowest bench is
-`channel`: 23 runs of 216 s each on average, 243 s at most, which is 83 of the 124 minutes.
+The last whole run of `.ci/run` (commit 0083a02) took 26.4 minutes on 8 cores and 170
+CPU-minutes (user 168.9 min, system 1.4 min), with both configurations at SIGNOFF PASS and the
+pending list printed after them. That is over the 100 CPU-minutes that a 2-core machine needs
+to stay well inside CI's 120 minutes; on 2 cores the run would take about 85 minutes. The
+slowest bench is `channel`: 23 runs of 204 s each on average under the 8-way load, 78 minutes
+in all. The rest is the `model` bench (20 minutes, a whole-channel run inside it at each
+corner), `inl` (17), the three planted faults (about 20, the frame rerun at every corner
+among them), `frame` (12), `pretrim` (10), `loop` (9) and `comparator_block` (6), from the run
+folders' times. A smooth bench clock cut the channel's Newton iterations by a quarter; the
+other attempts are in the design notes.
 
 ## Use
 
