@@ -182,9 +182,9 @@ Performance
 -----------
 
 The table gives every row of the specification and the project's own rows, with the worst
-value at each corner, from the last whole sign-off run (``.ci/run`` on commit 0083a02, ``signoff run signoff/betsi.toml``). The transistor benches
-simulate the core as extracted from its layout and the other blocks from their schematics with
-estimated wire loads; the gain error row's worst is over the three fixed-capacitor skews, and
+value at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
+``.ci/run`` on commit 0083a02). The transistor benches simulate the core as extracted from its
+layout and the other blocks from their schematics with estimated wire loads; the gain error row's worst is over the three fixed-capacitor skews, and
 the mismatch row's over eight seeded samples at tt. The model and frame rows come from the
 real-number model fitted to block runs at the same corner.
 
