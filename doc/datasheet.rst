@@ -225,7 +225,8 @@ differs from theirs by at most 0.16 % (``model``).
 
 Power is 52.7 uW at tt during integration, almost all of it at VDD; VLOGIC draws 2.6 nW there
 (the level shifters and the kit buffers that stand for the logic's outputs, all static). The
-logic's own supply current is not in the figure (see Limitations). The core is 251.7 by
+logic's own supply current is not in the figure (see Limitations); a transistor-level run of
+the routed logic drew 1.2 uW over its first 20 us, while its start-up counter runs. The core is 251.7 by
 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted layout
 (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core,
 routed with no violation (``flow``).
@@ -295,7 +296,8 @@ Limitations
 
 - The logic's own supply current is not in the power figure. The channel and power benches run
   the logic in Icarus through ngspice's d_cosim, and the routed netlist on the kit's transistors
-  stopped with 'timestep too small' within 12 us at every setting tried (Design notes, Logic on
+  stopped with 'timestep too small' within 12 us with the Gear method, and with the trapezoidal
+  method it would take about 54 CPU-minutes for the power sequence (Design notes, Logic on
   transistors in the power bench). The synthesised logic holds 152 cells at 1 MHz.
 - The read noise is an estimate from .noise: ngspice has no periodic noise analysis. The CTIA's
   output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and

@@ -338,6 +338,9 @@ The routed netlist of the control logic (152 cells, about 1,500 devices) on the 
 transistors, clocked as in ``power`` with its outputs loaded by 5 fF each, was run alone
 (scratch decks, not kept). With reltol 1e-4 and the fixture's 1 Ohm supply it ran 12 us in
 251 s at 110 time points a microsecond and then stopped with 'timestep too small' at a clock
-edge; with reltol 1e-3 it stopped at 5 us, and with an ideal supply at 10.5 us. At that rate
-the 240 us sequence of ``power`` would take over an hour of CPU. The logic's supply current
-is therefore not in ``power_uw``, and the item stays on the pending list.
+edge; with reltol 1e-3 it stopped at 5 us, and with an ideal supply at 10.5 us. A 1 TOhm
+shunt on every node stopped it at 2.5 us and 10 ns clock edges at 3.5 us. With the
+trapezoidal method it ran the first 20 us, in which the logic drew 0.98 uA from VLOGIC
+(1.2 uW while the start-up counter runs), but at 13.5 CPU-seconds a microsecond the 240 us
+sequence of ``power`` would take about 54 CPU-minutes, half the run's budget. The logic's
+supply current is therefore not in ``power_uw``, and the item stays on the pending list.

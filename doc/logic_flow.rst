@@ -42,8 +42,9 @@ leaves these files there:
 The flow's own ``6_final.v``, which OpenSTA reads, has no supply pins. Note that the flow's
 ``make lvs`` fails as installed, so the script does not call it, and no DRC or LVS of the GDS
 is run. The netlist with supply pins was run on the PDK's stdcell transistors for the
-power figure, but ngspice stopped with 'timestep too small' within 12 us (see the design notes,
-Logic on transistors in the power bench).
+power figure. With the Gear method ngspice stopped with 'timestep too small' within 12 us; with
+the trapezoidal method it ran, at a cost that the sign-off run cannot carry (see the design
+notes, Logic on transistors in the power bench).
 
 Flow settings
 -------------

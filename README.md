@@ -44,7 +44,7 @@ row at every corner.
 | Main function at every corner (`channel`, cf_skew 0) | 2.19 % | ss_cold | 3 % | met |
 | Gain error under mismatch (`channel`, 8 seeds) | 2.06 % | tt, sample 4 | 3 % | met |
 | Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met, without the logic's own supply |
+| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met, without the logic's own supply (1.2 uW over its first 20 us on transistors, not in the figure) |
 | Gain error before trim, code 12 (`pretrim`) | 20.2 % | ff_cold, -15 | reported | |
 | INL over 1.4 V (`inl`, eight held integrations) | 0.11 % | ff_cold | 0.5 % | met |
 | Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met |
@@ -77,7 +77,8 @@ reproduces this (see the design notes). The step is settled to within 0.42 mV at
 output 2 us after each last trial's sample (settle_mv, worst at ss_hot). The stretch rows
 (1.5 % and 0.5 mV) are missed. The power figure holds the analog supply and the level shifters;
 the logic runs in Icarus in `channel` and `power`, and its own supply current is on the pending
-list (a transistor-level run of the routed logic stopped in ngspice; see the design notes).
+list (a transistor-level run of the routed logic stalls in ngspice with the Gear method and
+would cost about 54 CPU-minutes with the trapezoidal one; see the design notes).
 
 The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 (`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
