@@ -99,11 +99,13 @@ other attempts are in the design notes.
 ## Use
 
 You need the machine's EDA tools on PATH (ngspice 45, xschem, Icarus Verilog, Magic, Netgen,
-KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Python with the klayout module (`$PYTHON_EXE`, else `python3`) and the IHP
-SG13G2 PDK under `$PDK_ROOT`. You also need `signoff`, the sign-off command of this kind of
-machine: `make test` runs it on every configuration in `signoff/`, and only a run whose last
-line is `SIGNOFF PASS` is signed off. Until the pending list is empty the last line of the
-channel's run is `SIGNOFF OPEN`.
+KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Python with the
+klayout module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`. You
+also need `signoff`, the sign-off command of this kind of machine: `make test` runs it on every
+configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off.
+Both configurations now end with `SIGNOFF PASS`. The pending list still holds the logic's own
+supply current in the power figure, a part that signoff does not check, so the channel is not
+released until it is built.
 
 ```
 make typical      # build, then the whole channel at typical: calibration, then integrations
