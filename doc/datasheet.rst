@@ -181,12 +181,13 @@ dark integration of the same length to remove the reset, clamp and sample offset
 Performance
 -----------
 
-The table gives every row of the specification and the project's own rows, with the worst
-value at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
+The table gives every row of the specification and the project's own rows, with the worst value
+at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
 ``.ci/run`` on commit 0083a02). The transistor benches simulate the core as extracted from its
-layout and the other blocks from their schematics with estimated wire loads; the gain error row's worst is over the three fixed-capacitor skews, and
-the mismatch row's over eight seeded samples at tt. The model and frame rows come from the
-real-number model fitted to block runs at the same corner.
+layout and the other blocks from their schematics with estimated wire loads; the gain error
+row's worst is over the three fixed-capacitor skews, and the mismatch row's over eight seeded
+samples at tt. The model and frame rows come from the real-number model fitted to block runs at
+the same corner.
 
 .. include:: results_table.rst
 
@@ -226,10 +227,10 @@ differs from theirs by at most 0.16 % (``model``).
 Power is 52.7 uW at tt during integration, almost all of it at VDD; VLOGIC draws 2.6 nW there
 (the level shifters and the kit buffers that stand for the logic's outputs, all static). The
 logic's own supply current is not in the figure (see Limitations); a transistor-level run of
-the routed logic drew 1.2 uW over its first 20 us, while its start-up counter runs. The core is 251.7 by
-95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted layout
-(``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core,
-routed with no violation (``flow``).
+the routed logic drew 1.2 uW over its first 20 us, while its start-up counter runs. The core is
+251.7 by 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted
+layout (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um
+core, routed with no violation (``flow``).
 
 Curves
 ------

@@ -2,10 +2,10 @@ Control logic implementation
 ============================
 
 The control logic ``betsi_ctrl`` (``rtl/betsi_ctrl.sv``) is built from sg13g2_stdcell cells at
-1.2 V by the PDK's stock OpenROAD-flow-scripts on the ihp-sg13g2 platform. It holds 32
-flip-flops, all on one clock ``clk`` at 1 MHz and all reset asynchronously by ``en``, and about
-90 gates of next-state and output logic. The routed block is a core of 60.0 by 56.7 um inside a die of 95.4 by
-95.4 um, whose margin carries the platform's power ring.
+1.2 V by the PDK's stock OpenROAD-flow-scripts on the ihp-sg13g2 platform. It holds 32 flip-
+flops, all on one clock ``clk`` at 1 MHz and all reset asynchronously by ``en``, and about 90
+gates of next-state and output logic. The routed block is a core of 60.0 by 56.7 um inside a
+die of 95.4 by 95.4 um, whose margin carries the platform's power ring.
 
 Running the flow
 ----------------
