@@ -2,7 +2,6 @@
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable tool [file rootname [file tail $::argv0]]
     variable sources {
         rtl/betsi_ctrl.sv
         model/betsi_value_file.sv
@@ -17,38 +16,11 @@ namespace eval model {
     }
 }
 
-# Report an error and stop
-proc model::fail {message} {
-    variable tool
-    puts stderr "$tool: error: $message"
-    exit 1
-}
-
-proc model::note {message} {
-    variable tool
-    puts stderr "$tool: $message"
-}
-
-# Split options from file arguments; every option takes a value
-proc model::options {arguments known} {
-    set options [dict create]
-    set files {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[string match --* $word]} {
-            if {$word ni $known} {
-                fail "unknown option $word"
-            }
-            if {$index + 1 >= [llength $arguments]} {
-                fail "$word needs a value"
-            }
-            dict set options $word [lindex $arguments [incr index]]
-        } else {
-            lappend files $word
-        }
-    }
-    return [list $options $files]
-}
+# Report, stop and read options as the measurement scripts do
+source [file join $model::root benches meas table.tcl]
+interp alias {} model::fail {} meas::fail
+interp alias {} model::note {} meas::note
+interp alias {} model::options {} meas::options
 
 # Check a number given on the command line
 proc model::number {text option} {
