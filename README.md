@@ -85,11 +85,11 @@ The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-The last whole run of `.ci/run` (commit 66302c1, which gave the same figures as 0083a02) took
-25.4 minutes on 8 cores and 165 CPU-minutes (user 163.6 min, system 1.4 min), with both
+The last whole run of `.ci/run` (commit ab88ac3, whose benches are those of 0083a02) took 25.3
+minutes on 8 cores and 161 CPU-minutes (user 159.6 min, system 1.3 min), with both
 configurations at SIGNOFF PASS and the pending list printed after them. That is over the 100
 CPU-minutes that a 2-core machine needs to stay well inside CI's 120 minutes; on 2 cores the run
-would take about 83 minutes. The times by bench below are from the run folders of 0083a02. The
+would take about 80 minutes. The times by bench below are from the run folders of 0083a02. The
 slowest bench is `channel`: 23 runs of 204 s each on average under the 8-way load, 78 minutes
 in all. The rest is the `model` bench (20 minutes, a whole-channel run inside it at each
 corner), `inl` (17), the three planted faults (about 20, the frame rerun at every corner
