@@ -102,10 +102,12 @@ proc generated_run {name title header body} {
 # each deck takes the header's seed plus its index. A transient staircase of 12 comparators
 # on one bias cell found no operating point, and 16 in one deck needed minutes of gmin
 # stepping, so the latch pair's own offset, divided by the preamplifier's gain, is left out.
+# Some operating points need more than the default 100 Newton iterations before gmin
+# stepping takes over; 5000 spent seconds a point on Newton runs that then failed.
 proc comparator_offsets {name header count} {
     global folder
     set body {
-.option itl1=5000
+.option itl1=300
 vvdd vdd 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 ven en 0 {vdd}

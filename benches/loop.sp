@@ -68,7 +68,9 @@ rx x vclamp 10g noisy=0
 * than the defaults at the slow corners; without them ngspice falls back to a transient
 * point, which is no DC point for a loop with a millisecond time constant.
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
-.option itl1=5000 gmin=1e-15
+* 300 Newton iterations are enough at every corner; 5000 spent about a minute a corner on
+* Newton runs that failed before gmin stepping found the point.
+.option itl1=300 gmin=1e-15
 
 * Tian probe: series voltage and shunt current injection at the break
 vi ota octa dc 0 ac {vi}

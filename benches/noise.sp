@@ -58,7 +58,9 @@ rx x vclamp 10g noisy=0
 * on every node (2 fA from inn) lets gmin stepping reach it at ss_cold.
 .option rshunt=1e15
 .nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
-.option itl1=5000 gmin=1e-15
+* 300 Newton iterations are enough at every corner; 5000 only lengthened the Newton runs
+* that failed before gmin stepping found the point.
+.option itl1=300 gmin=1e-15
 
 .control
 set wr_singlescale

@@ -248,8 +248,8 @@ straight into the input bridge as well, without their kit buffers, made the run 
 stall at 0.2 ns at either tolerance; with the buffers back on those two inputs it ran (a copy of
 that deck, 5 us). A 1 us step limit in ``inl`` took 16 % off its time and moved the INL at
 ff_cold from 0.112 to 0.104 %; it was not kept. The kit buffers on the logic's
-outputs are a sixth of the channel's devices; they stay, because they drive the level shifters
-as the cells will.
+outputs, a sixth of the channel's devices, stayed then; they were taken out later for the CPU
+budget (CPU time of a sign-off run, below).
 
 Fixed capacitor from the extracted unit
 ---------------------------------------
@@ -344,3 +344,39 @@ trapezoidal method it ran the first 20 us, in which the logic drew 0.98 uA from 
 (1.2 uW while the start-up counter runs), but at 13.5 CPU-seconds a microsecond the 240 us
 sequence of ``power`` would take about 54 CPU-minutes, half the run's budget. The logic's
 supply current is therefore not in ``power_uw``, and the item stays on the pending list.
+
+CPU time of a sign-off run
+--------------------------
+
+A whole sign-off run took 161 CPU-minutes (clean-clone ``.ci/run`` on ab88ac3), over its 100.
+By run folder, ``channel`` took 73 minutes of ngspice time (23 runs of about 190 s each, eight
+at a time), the model's five channel runs 13, ``pretrim`` 8, and ``loop`` about 9, which the
+Miller fault runs again. Three causes were found and mended.
+
+- Operating points in ``loop``, ``noise`` and the model's comparator decks ran with
+  ``itl1=5000``: each point first spent up to 5,000 Newton iterations that failed, and only
+  then did gmin stepping find it. ``loop`` at tt took 75 s for its 12 points. With
+  ``itl1=300`` it took 17 s, and ``loop`` and ``noise`` gave the same figures to the last
+  printed digit at all five corners (``signoff sim`` of both benches, every corner).
+- The 13 kit buffers between the logic's output bridges and the level shifters were 52 of the
+  327 transistors of a ``channel`` run and cost a fifth of its time (the first 56 us of the
+  deck at tt, with ``.option acct``). The bridges' 1 ns ramps now drive the level shifters'
+  1.2 V inputs, and the sequencer's held levels are ideal sources, its switch lines 1 kOhm.
+  The level shifters make the 3.3 V edges as before.
+- About 85 time points went to each switching event of the logic, limited by the truncation
+  error of charge, whose absolute floor ``chgtol`` is 1e-14 C by default. A whole run at tt,
+  cf_skew 0, took 40,900 Newton iterations with the buffers, 37,900 without them and 33,600
+  without them at 2e-14 C (``.option acct``), and its gain error moved from -0.380 % to
+  -0.337 % and -0.404 %.
+  With 3e-14 C and 4e-14 C the tt mismatch samples 6 and 2 stopped with 'timestep too
+  small' at the comparator's decision (88.009 and 70.008 us), and more Newton iterations a
+  point (``itl4`` 20 to 100) did not help; with 2e-14 C both ran (whole-deck copies of the two
+  samples, not kept), and so did every run of ``channel`` (``signoff sim`` of ``channel``, all
+  corners and samples: 40 CPU-minutes against 73, every code as before, worst gain error
+  2.19 % at ss_cold against 2.19 %, worst mismatch sample 2.03 % against 2.06 %).
+
+Two ways to cut the clock's cost were tried on the first 56 us of the deck at tt and dropped. A
+clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icarus cosimulation
+('XSPICE time is behind vtime') once the analog solver rejected a step after a clock event,
+and a clock from the analog ``square`` model, whose corners are temporary breakpoints, took
+more time points than the smooth wave.

@@ -22,13 +22,14 @@ xls1 trim_lo t1 tb1 vdd vlogic 0 lvlup
 xls0 trim_lo t0 tb0 vdd vlogic 0 lvlup
 
 * a calibration step: reset released at 2 us, clamp at 3 us, charge over 3 us from 4 us,
-* sample opened at 14 us, as in a search step
+* sample opened at 14 us, as in a search step, each through 1 kOhm as the channel's benches
+* drive them
 vrst_lv rst_src 0 pwl(0 {vlogic} 2u {vlogic} 2.002u 0)
 vclamp_lv clamp_src 0 pwl(0 {vlogic} 3u {vlogic} 3.002u 0)
 vsample_lv sample_src 0 pwl(0 {vlogic} 14u {vlogic} 14.002u 0)
-xbuf_rst rst_lv rst_src vlogic 0 sg13g2_buf_1
-xbuf_clamp clamp_lv clamp_src vlogic 0 sg13g2_buf_1
-xbuf_sample sample_lv sample_src vlogic 0 sg13g2_buf_1
+rrst rst_src rst_lv 1k
+rclamp clamp_src clamp_lv 1k
+rsample sample_src sample_lv 1k
 xls_rst rst_lv rst rst_b vdd vlogic 0 lvlup
 xls_clamp clamp_lv clamp clamp_b vdd vlogic 0 lvlup
 xls_sample sample_lv sample sample_b vdd vlogic 0 lvlup
