@@ -19,11 +19,11 @@ ilight vdd inn pwl(0 0 128u 0 130u 1n)
 * bias is off and whose summing node floats.
 .tran 20n 240u 0 400n uic
 
-* Power of both supplies. The logic runs in d_cosim and draws no supply current here,
-* so its share (under 1 uW at typical) is not in the figure.
+* Power of both supplies. The logic runs in d_cosim here and draws no supply current;
+* benches/power.tcl adds its own supply, run on transistors in power_logic.sp.
 .meas tran i_vdd avg i(vvdd) from=140u to=230u
 .meas tran i_vlogic avg i(vvlogic) from=140u to=230u
-.meas tran power_uw param='-(i_vdd*vdd + i_vlogic*vlogic)*1e6'
+.meas tran power_channel_uw param='-(i_vdd*vdd + i_vlogic*vlogic)*1e6'
 .meas tran power_vdd_uw param='-i_vdd*vdd*1e6'
 .meas tran power_vlogic_uw param='-i_vlogic*vlogic*1e6'
 .end

@@ -27,7 +27,8 @@ bbg vdd inn i={ibg}*((time>=5u && time<15u) ? 1 : (time>=15u && time<148u) ? exp
 + : (time>=148u && time<158u) ? 1 : (time>=158u) ? exp(-(time-158u)/{taubg}) : 0)
 ilight vdd inn pwl(0 0 36u 0 38u {isig} 156u {isig} 158u 0)
 
-.tran 20n 295u 0 200n uic
+* A 400 ns step limit, as in the channel deck, where it moved the gain by 0.02 % against 200 ns
+.tran 20n 295u 0 400n uic
 
 .meas tran t_clamp when v(xchan.clamp)='vdd/2' fall=1
 .meas tran t_sample when v(xchan.sample)='vdd/2' fall=1

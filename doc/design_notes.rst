@@ -343,7 +343,22 @@ shunt on every node stopped it at 2.5 us and 10 ns clock edges at 3.5 us. With t
 trapezoidal method it ran the first 20 us, in which the logic drew 0.98 uA from VLOGIC
 (1.2 uW while the start-up counter runs), but at 13.5 CPU-seconds a microsecond the 240 us
 sequence of ``power`` would take about 54 CPU-minutes, half the run's budget. The logic's
-supply current is therefore not in ``power_uw``, and the item stays on the pending list.
+supply current was therefore left out of ``power_uw`` at first.
+
+The logic now runs on transistors in a deck of its own (``power_logic.sp``, run by
+``benches/power.tcl`` after the channel deck). Yosys synthesises ``rtl/betsi_ctrl.sv`` onto the
+kit's cells (115 cells, 32 flip-flops; no clock tree, which the routed netlist adds), and
+``benches/gates_to_spice.tcl`` writes them as a subcircuit of the kit's stdcell netlists. With
+the smooth clock of the channel deck this deck also stopped within 3 us ('trouble with node
+clk', at every method and tolerance tried); with a pulse clock of 2 ns edges it ran with the
+project's Gear method and tolerance, 12 us in about 150 CPU-seconds (scratch copies at tt, not
+kept). Reaching integration takes 130 cycles, about half an hour of CPU, so the deck measures
+the draw over six cycles of the start-up count instead, which toggles the tick register every
+cycle where integration toggles only the clock's own load: an upper bound for the draw during
+integration. ``power_uw`` is the channel's two supplies plus that draw (``signoff sim`` of
+``power`` at tt: 52.705 uW from VDD, 0.001 uW from VLOGIC in the channel deck, 1.018 uW for
+the logic, 53.72 uW in all). The trapezoidal method and reltol 1e-3 gave 0.74 uA against
+0.86 uA with Gear at 1e-4 over the same window, so the logic's figure is good to about 15 %.
 
 CPU time of a sign-off run
 --------------------------
@@ -351,7 +366,7 @@ CPU time of a sign-off run
 A whole sign-off run took 161 CPU-minutes (clean-clone ``.ci/run`` on ab88ac3), over its 100.
 By run folder, ``channel`` took 73 minutes of ngspice time (23 runs of about 190 s each, eight
 at a time), the model's five channel runs 13, ``pretrim`` 8, and ``loop`` about 9, which the
-Miller fault runs again. Three causes were found and mended.
+Miller fault runs again. What was found, and what was done:
 
 - Operating points in ``loop``, ``noise`` and the model's comparator decks ran with
   ``itl1=5000``: each point first spent up to 5,000 Newton iterations that failed, and only
@@ -367,13 +382,25 @@ Miller fault runs again. Three causes were found and mended.
   error of charge, whose absolute floor ``chgtol`` is 1e-14 C by default. A whole run at tt,
   cf_skew 0, took 40,900 Newton iterations with the buffers, 37,900 without them and 33,600
   without them at 2e-14 C (``.option acct``), and its gain error moved from -0.380 % to
-  -0.337 % and -0.404 %.
-  With 3e-14 C and 4e-14 C the tt mismatch samples 6 and 2 stopped with 'timestep too
-  small' at the comparator's decision (88.009 and 70.008 us), and more Newton iterations a
-  point (``itl4`` 20 to 100) did not help; with 2e-14 C both ran (whole-deck copies of the two
-  samples, not kept), and so did every run of ``channel`` (``signoff sim`` of ``channel``, all
-  corners and samples: 40 CPU-minutes against 73, every code as before, worst gain error
-  2.19 % at ss_cold against 2.19 %, worst mismatch sample 2.03 % against 2.06 %).
+  -0.337 % and -0.404 %. With 3e-14 C and 4e-14 C the tt mismatch samples 6 and 2 stopped
+  with 'timestep too small' at the comparator's decision (88.009 and 70.008 us), and more
+  Newton iterations a point (``itl4`` 20 to 100) did not help; with 2e-14 C both ran
+  (whole-deck copies of the two samples, not kept), and so did every run of ``channel``
+  (``signoff sim`` of ``channel``, all corners and samples: 40 CPU-minutes against 73, every
+  code as before, worst gain error 2.19 % at ss_cold against 2.19 %, worst mismatch sample
+  2.03 % against 2.06 %).
+- Set for every bench, 2e-14 C failed a clean-clone run (bf535ca, 105 CPU-minutes): the
+  model's CDS run read the sample pedestal up to 0.6 mV away from its value at 1e-14 C, which
+  moved the model's last decision at tt to code 10 against the transistors' 11 (error 2.47 %),
+  and ``cal_isrc_block`` at tt stopped at 0.74 us. The INL figures moved by up to 0.01 %. So
+  2e-14 C is set only where the logic switches at 1 MHz, in the decks that include the logic
+  (``channel``, ``power`` and the model's whole-channel run), whose figures span a volt; the
+  block runs, ``inl`` and ``pretrim`` keep the default. ``pretrim`` takes the channel deck's
+  400 ns step limit instead of 200 ns: with the buffers gone as well, its gain errors at tt
+  moved by 0.02 to 0.05 % and each run took about 17 CPU-seconds, against 33 s of ngspice
+  time each in the run on ab88ac3.
+- ``inl`` with a 400 ns step limit took 79 s against 89 s at ff_cold and moved the INL from
+  0.110 % to 0.114 %; it keeps 200 ns.
 
 Two ways to cut the clock's cost were tried on the first 56 us of the deck at tt and dropped. A
 clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icarus cosimulation

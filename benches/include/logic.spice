@@ -17,6 +17,14 @@ xbuf_en en en_in vlogic 0 sg13g2_buf_1
 rint integrate_src integrate_in 50
 xbuf_int integrate integrate_in vlogic 0 sg13g2_buf_1
 
+* The logic's switching events cost most of a run's time points, each limited by the
+* truncation error of charge, whose floor is chgtol. At 2e-14 C instead of 1e-14 a run at tt
+* took 11 % fewer Newton iterations and its gain moved by 0.07 %; the codes stayed at every
+* corner. 3e-14 and 4e-14 C stopped two mismatch runs at the comparator's decision. The
+* benches that read a pedestal or a small residual (the model's block runs, inl) keep 1e-14:
+* at 2e-14 the sample pedestal read by the model's CDS run moved by up to 0.6 mV.
+.option chgtol=2e-14
+
 * Keep the normal truncation-error tolerance for the bridges; ngspice would cut it to 1
 * for XSPICE devices, which doubles the time points of a run.
 .option xtrtol=7
