@@ -33,13 +33,9 @@ proc flatten {path} {
     return $text
 }
 
-# Write a deck from a bench deck: the corner's header and cells, its body, then the
-# corner's parameters again, because the body sets its own defaults
-proc write_deck {source name extra} {
-    global env folder vdd vlogic
-    set body [flatten $source]
-    set lines [split $body \n]
-    set title [lindex $lines 0]
+# A bench deck's title, and its flattened lines between the title and .end
+proc deck_parts {source} {
+    set lines [split [flatten $source] \n]
     set rest {}
     foreach line [lrange $lines 1 end] {
         if {[string tolower [string trim $line]] eq ".end"} {
@@ -47,7 +43,14 @@ proc write_deck {source name extra} {
         }
         lappend rest $line
     }
-    set text [join $rest \n]
+    return [list [lindex $lines 0] [join $rest \n]]
+}
+
+# Write a deck from a bench deck: the corner's header and cells, its body, then the
+# corner's parameters again, because the body sets its own defaults
+proc write_deck {source name extra} {
+    global env folder vdd vlogic
+    lassign [deck_parts $source] title text
 
     # ngspice folds the case of a cosimulation's path, so link it into the run folder
     set index 0
@@ -71,18 +74,7 @@ proc write_deck {source name extra} {
 # Run one deck and return its log
 proc simulate {name deck} {
     global folder
-    set log [file join $folder $name.log]
-    cd $folder
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-        meas::fail "$name: ngspice failed: $message; see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text found]} {
-        meas::fail "$name: ngspice: $found; see $log"
-    }
-    return $text
+    return [meas::ngspice $name $deck [file join $folder $name.log]]
 }
 
 # Run a deck written here, on a given header

@@ -50,16 +50,7 @@ close $channel
 # Run ngspice in the run folder
 meas::note "simulating reset and integration at codes 0 and 31"
 set log [file join $folder loop.log]
-cd $folder
-if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-    meas::fail "ngspice failed: $message; see $log"
-}
-set channel [open $log r]
-set text [read $channel]
-close $channel
-if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text found]} {
-    meas::fail "ngspice: $found; see $log"
-}
+set text [meas::ngspice loop $deck $log]
 if {[string first "Transient op started" $text] >= 0} {
     meas::fail "an operating point fell back to a transient one, which is no DC point here; see $log"
 }

@@ -32,17 +32,9 @@ if {[catch {exec tclsh [file join $here gates_to_spice.tcl] $gates $cells betsi_
     meas::fail "gates_to_spice failed: $message"
 }
 
-set body [split [flatten [file join $here power_logic.sp]] \n]
-set title [lindex $body 0]
-set rest {}
-foreach line [lrange $body 1 end] {
-    if {[string tolower [string trim $line]] eq ".end"} {
-        break
-    }
-    lappend rest $line
-}
+lassign [deck_parts [file join $here power_logic.sp]] title body
 set text [generated_run logic $title $env(SIGNOFF_HEADER) \
-    ".include \"$cells\"\n.include \"$subckt\"\n[join $rest \n]"]
+    ".include \"$cells\"\n.include \"$subckt\"\n$body"]
 set power_logic [value $text power_logic_uw logic]
 
 puts [format "channel: %.4g uW from VDD, %.4g uW from VLOGIC (power.sp, logic in d_cosim)" \

@@ -6,11 +6,14 @@ BETSI control logic on the kit's stdcell transistors, its own supply
 * The logic's own supply, measured alone
 vvlogic vlogic 0 {vlogic}
 
-* Clock with 2 ns edges, rising at whole microseconds as in the channel. A smooth clock (tanh
-* of a sine), as the channel's bridge reads, stopped this deck with 'timestep too small' at
-* the clock node within 3 us.
+* Clock with 2 ns edges, rising at whole microseconds as in the channel, into the 32
+* flip-flops through one sg13g2_buf_8, as a clock tree would drive them; the synthesised
+* netlist has none. A smooth clock (tanh of a sine), as the channel's bridge reads, stopped
+* this deck with 'timestep too small' at the clock node within 3 us, and so did the pulse
+* clock through 50 Ohm straight onto the clock pins at 7.5 us.
 vclk clk_src 0 pulse(0 {vlogic} 1u 2n 2n 0.498u 1u)
-rclk clk_src clk 50
+rclk clk_src clk_in 50
+xclk_buf clk clk_in vlogic 0 sg13g2_buf_8
 
 * EN mid-cycle as in the channel; INTEGRATE low; the comparator reads low
 ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})

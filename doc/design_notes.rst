@@ -352,13 +352,17 @@ kit's cells (115 cells, 32 flip-flops; no clock tree, which the routed netlist a
 the smooth clock of the channel deck this deck also stopped within 3 us ('trouble with node
 clk', at every method and tolerance tried); with a pulse clock of 2 ns edges it ran with the
 project's Gear method and tolerance, 12 us in about 150 CPU-seconds (scratch copies at tt, not
-kept). Reaching integration takes 130 cycles, about half an hour of CPU, so the deck measures
+kept). Through 50 Ohm straight onto the 32 clock pins it then stopped at a clock edge at
+7.5 us in the bench at the default ``chgtol`` (clean-clone run on e675ff6), and a copy with an
+ideal clock source stopped at 10 us at 2e-14 C; through one sg13g2_buf_8, as a clock tree
+would drive the pins, it ran at both settings and the trapezoidal method ran too, with 1.011,
+1.015 and 1.018 uW (copies of the bench's deck at tt, not kept). Reaching integration takes 130 cycles, about half an hour of CPU, so the deck measures
 the draw over six cycles of the start-up count instead, which toggles the tick register every
 cycle where integration toggles only the clock's own load: an upper bound for the draw during
-integration. ``power_uw`` is the channel's two supplies plus that draw (``signoff sim`` of
-``power`` at tt: 52.705 uW from VDD, 0.001 uW from VLOGIC in the channel deck, 1.018 uW for
-the logic, 53.72 uW in all). The trapezoidal method and reltol 1e-3 gave 0.74 uA against
-0.86 uA with Gear at 1e-4 over the same window, so the logic's figure is good to about 15 %.
+integration. ``power_uw`` is the channel's two supplies plus that draw (the figures are in the
+datasheet). In the first copies, with the clock through 50 Ohm, the trapezoidal method and
+reltol 1e-3 gave 0.74 uA against 0.86 uA with Gear at 1e-4 over the same window, so the
+logic's figure is good to about 15 %, under 0.2 uW.
 
 CPU time of a sign-off run
 --------------------------
@@ -401,6 +405,16 @@ Miller fault runs again. What was found, and what was done:
   time each in the run on ab88ac3.
 - ``inl`` with a 400 ns step limit took 79 s against 89 s at ff_cold and moved the INL from
   0.110 % to 0.114 %; it keeps 200 ns.
+
+After these, a clean-clone ``.ci/run`` (e675ff6, 8 cores) took 19.6 minutes and 110.6
+CPU-minutes, 109.4 of them user time, against 161. By ngspice's own times, the 23 ``channel``
+runs took 45.7 minutes (100 to 135 s each), the model's five whole-channel runs about 9,
+``pretrim`` 5.9; the frame bench and its rerun under the mirror fault take about 9 minutes
+each (per corner: block runs 32 s, 40 mirrors 21 s, 16 comparators 25 s, the model's frame
+27 s), ``inl`` about 8 and ``comparator_block`` about 5. What is left is the rows' own work:
+the 23 channel runs are the specification's corners, skews and mismatch samples, and each
+spends most of its time at the logic's 40 switching events of the search. The run stays over
+its 100 CPU-minutes by about a tenth, and the item stands on the pending list.
 
 Two ways to cut the clock's cost were tried on the first 56 us of the deck at tt and dropped. A
 clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icarus cosimulation

@@ -144,3 +144,19 @@ proc meas::report {name value} {
     }
     puts "$name = $text"
 }
+
+# Run ngspice on a deck from the folder of its log and return the log. A crash, an error
+# line or a stopped analysis fails, with the run's name.
+proc meas::ngspice {name deck log} {
+    cd [file dirname $log]
+    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
+        fail "$name: ngspice failed: $message; see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|ERROR).*$|Timestep too small|simulation\(s\) aborted} $text found]} {
+        fail "$name: ngspice: $found; see $log"
+    }
+    return $text
+}
