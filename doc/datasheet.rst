@@ -183,7 +183,7 @@ Performance
 
 The table gives every row of the specification and the project's own rows, with the worst value
 at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
-``.ci/run`` on commit 0083a02). The transistor benches simulate the core as extracted from its
+``.ci/run`` on commit 52285fd). The transistor benches simulate the core as extracted from its
 layout and the other blocks from their schematics with estimated wire loads; the gain error
 row's worst is over the three fixed-capacitor skews, and the mismatch row's over eight seeded
 samples at tt. The model and frame rows come from the real-number model fitted to block runs at
@@ -201,36 +201,37 @@ The search ends at these codes (``channel``, same run):
      - cf_skew 0
      - cf_skew +15 %
    * - tt
-     - 15, +0.78 %
-     - 11, -0.38 %
-     - 6, +0.98 %
+     - 15, +0.75 %
+     - 11, -0.40 %
+     - 6, +0.96 %
    * - ss_cold
-     - 12, +0.06 %
+     - 12, +0.07 %
      - 7, +2.19 %
      - 3, +1.82 %
    * - ss_hot
-     - 12, +0.01 %
-     - 7, +2.15 %
-     - 3, +1.78 %
+     - 12, +0.03 %
+     - 7, +2.18 %
+     - 3, +1.81 %
    * - ff_cold
-     - 19, +1.13 %
-     - 14, +1.23 %
-     - 9, +1.56 %
+     - 19, +1.02 %
+     - 14, +1.12 %
+     - 9, +1.45 %
    * - ff_hot
-     - 19, +1.06 %
-     - 14, +1.14 %
-     - 9, +1.47 %
+     - 19, +0.99 %
+     - 14, +1.08 %
+     - 9, +1.40 %
 
 The model ends on the same code as the transistors at every corner, and its calibrated gain
 differs from theirs by at most 0.16 % (``model``).
 
-Power is 52.7 uW at tt during integration, almost all of it at VDD; VLOGIC draws 2.6 nW there
-(the level shifters and the kit buffers that stand for the logic's outputs, all static). The
-logic's own supply current is not in the figure (see Limitations); a transistor-level run of
-the routed logic drew 1.2 uW over its first 20 us, while its start-up counter runs. The core is
-251.7 by 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the extracted
-layout (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um
-core, routed with no violation (``flow``).
+Power is 53.7 uW at tt during integration. The channel draws 52.71 uW from VDD and 1.1 nW from
+VLOGIC (the level shifters' inputs and the EN and INTEGRATE buffers, all static), with the logic
+in Icarus; the logic itself, synthesised onto the kit's cells and run on their transistors, draws
+1.01 uW over six cycles of its start-up count, which toggles more flip-flops than integration
+does, so this share is an upper bound (``power``). The core is 251.7 by 95.5 um (24,075 um2),
+and its OTA has a DC gain of at least 105 dB on the extracted layout (``signoff run
+signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core, routed with no
+violation (``flow``).
 
 Curves
 ------
@@ -295,11 +296,11 @@ implementation gives the settings.
 Limitations
 -----------
 
-- The logic's own supply current is not in the power figure. The channel and power benches run
-  the logic in Icarus through ngspice's d_cosim, and the routed netlist on the kit's transistors
-  stopped with 'timestep too small' within 12 us with the Gear method, and with the trapezoidal
-  method it would take about 54 CPU-minutes for the power sequence (Design notes, Logic on
-  transistors in the power bench). The synthesised logic holds 152 cells at 1 MHz.
+- The logic's share of the power is measured on its synthesised netlist (115 cells, and one
+  clock buffer standing for the routed netlist's clock tree) over its start-up count, not in
+  integration: reaching integration on transistors takes 130 cycles, about half an hour of CPU.
+  The start-up count toggles more, so the share is an upper bound, good to about 15 % (Design
+  notes, Logic on transistors in the power bench).
 - The read noise is an estimate from .noise: ngspice has no periodic noise analysis. The CTIA's
   output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
   the track-mode noise of ``hold`` and the dark current's shot noise are added.

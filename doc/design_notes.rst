@@ -406,15 +406,16 @@ Miller fault runs again. What was found, and what was done:
 - ``inl`` with a 400 ns step limit took 79 s against 89 s at ff_cold and moved the INL from
   0.110 % to 0.114 %; it keeps 200 ns.
 
-After these, a clean-clone ``.ci/run`` (e675ff6, 8 cores) took 19.6 minutes and 110.6
-CPU-minutes, 109.4 of them user time, against 161. By ngspice's own times, the 23 ``channel``
-runs took 45.7 minutes (100 to 135 s each), the model's five whole-channel runs about 9,
-``pretrim`` 5.9; the frame bench and its rerun under the mirror fault take about 9 minutes
-each (per corner: block runs 32 s, 40 mirrors 21 s, 16 comparators 25 s, the model's frame
-27 s), ``inl`` about 8 and ``comparator_block`` about 5. What is left is the rows' own work:
-the 23 channel runs are the specification's corners, skews and mismatch samples, and each
-spends most of its time at the logic's 40 switching events of the search. The run stays over
-its 100 CPU-minutes by about a tenth, and the item stands on the pending list.
+After these, a clean-clone ``.ci/run`` (52285fd, 8 cores, both configurations at SIGNOFF
+PASS) took 19.6 minutes and 115.0 CPU-minutes, 113.8 of them user time, against 161; the
+logic's own deck in ``power`` is 2.6 of them. By ngspice's own times in that run, the 23
+``channel`` runs took 45.7 minutes (100 to 135 s each), the model's five whole-channel runs
+about 9, ``pretrim`` 5.9; the frame bench and its rerun under the mirror fault take about 9
+minutes each (per corner: block runs 32 s, 40 mirrors 21 s, 16 comparators 25 s, the model's
+frame 27 s), ``inl`` about 8 and ``comparator_block`` about 5. What is left is the rows' own
+work: the 23 channel runs are the specification's corners, skews and mismatch samples, and
+each spends most of its time at the logic's 40 switching events of the search. The run stays
+over its 100 CPU-minutes by about 15 %, and the item stands on the pending list.
 
 Two ways to cut the clock's cost were tried on the first 56 us of the deck at tt and dropped. A
 clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icarus cosimulation

@@ -30,8 +30,8 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the last whole sign-off run, `signoff run signoff/betsi.toml` as
-`make test` runs it in a clean clone (`.ci/run` on commit 0083a02), over the five corners tt, ss_cold,
-ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
+`make test` runs it in a clean clone (`.ci/run` on commit 52285fd), over the five corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
 layout and every other block from its schematic; the model rows come from the real-number model
 fitted to block runs at the same corner. The worst value is given with where it occurred. The
 run leaves the whole table in `build/signoff/betsi/spec/table.md`, and the datasheet gives every
@@ -40,17 +40,17 @@ row at every corner.
 | Row | Worst | Where | Limit | Status |
 |---|---|---|---|---|
 | Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 2.19 % | ss_cold, 0 | 3 % | met at all 15 points |
-| Main function at typical (`channel`) | 0.38 % | tt, code 11 | 3 % | met |
+| Main function at typical (`channel`) | 0.40 % | tt, code 11 | 3 % | met |
 | Main function at every corner (`channel`, cf_skew 0) | 2.19 % | ss_cold | 3 % | met |
-| Gain error under mismatch (`channel`, 8 seeds) | 2.06 % | tt, sample 4 | 3 % | met |
+| Gain error under mismatch (`channel`, 8 seeds) | 2.03 % | tt, sample 1 | 3 % | met |
 | Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 52.7 uW | tt | 60 uW | met, without the logic's own supply (1.2 uW over its first 20 us on transistors, not in the figure) |
-| Gain error before trim, code 12 (`pretrim`) | 20.2 % | ff_cold, -15 | reported | |
+| Power, both supplies (`power`) | 53.7 uW | tt | 60 uW | met; 1.0 uW of it is the logic on its cells' transistors, an upper bound from its start-up count |
+| Gain error before trim, code 12 (`pretrim`) | 20.3 % | ff_cold, -15 | reported | |
 | INL over 1.4 V (`inl`, eight held integrations) | 0.11 % | ff_cold | 0.5 % | met |
 | Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met |
 | Phase margin in reset (`loop`) | 62.1 deg | ff_hot | 60 deg | met |
 | Phase margin in integration (`loop`) | 90.6 deg | ff_hot | 60 deg | met |
-| Model against transistors, calibrated gain (`model`) | 0.16 % | ff_cold | 1 % | met; same code as the transistors at every corner |
+| Model against transistors, calibrated gain (`model`) | 0.16 % | ss_hot | 1 % | met; same code as the transistors at every corner |
 | Gain spread over a 36 x 80 frame (`frame`, model) | 1.24 % | tt | 1.5 % | met |
 | Failed checks of the logic bench (`logic`) | 0 | | 0 | met |
 | Unknown outputs after reset (`logic`) | 0 | | 0 | met |
@@ -64,38 +64,39 @@ The search ends at these codes, with these gain errors (`channel`, same run):
 
 | Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
 |---|---|---|---|
-| tt | 15, +0.78 % | 11, -0.38 % | 6, +0.98 % |
-| ss_cold | 12, +0.06 % | 7, +2.19 % | 3, +1.82 % |
-| ss_hot | 12, +0.01 % | 7, +2.15 % | 3, +1.78 % |
-| ff_cold | 19, +1.13 % | 14, +1.23 % | 9, +1.56 % |
-| ff_hot | 19, +1.06 % | 14, +1.14 % | 9, +1.47 % |
+| tt | 15, +0.75 % | 11, -0.40 % | 6, +0.96 % |
+| ss_cold | 12, +0.07 % | 7, +2.19 % | 3, +1.82 % |
+| ss_hot | 12, +0.03 % | 7, +2.18 % | 3, +1.81 % |
+| ff_cold | 19, +1.02 % | 14, +1.12 % | 9, +1.45 % |
+| ff_hot | 19, +0.99 % | 14, +1.08 % | 9, +1.40 % |
 
 The worst point, 2.19 %, is within the 2.4 % that was aimed for. At tt and ss_cold the held step
 at the deciding trial lies within a millivolt of VREF, so the clamp and sample pedestals at the
 compare decide the code, and mismatch at tt splits a frame between codes 10 and 11; the model
-reproduces this (see the design notes). The step is settled to within 0.42 mV at the CTIA
+reproduces this (see the design notes). The step is settled to within 0.36 mV at the CTIA
 output 2 us after each last trial's sample (settle_mv, worst at ss_hot). The stretch rows
-(1.5 % and 0.5 mV) are missed. The power figure holds the analog supply and the level shifters;
-the logic runs in Icarus in `channel` and `power`, and its own supply current is on the pending
-list (a transistor-level run of the routed logic stalls in ngspice with the Gear method and
-would cost about 54 CPU-minutes with the trapezoidal one; see the design notes).
+(1.5 % and 0.5 mV) are missed. The power figure holds both supplies of the channel, with the
+logic in Icarus, and the logic's own supply from a run of its synthesised cells on the kit's
+transistors over six cycles of its start-up count, which toggles more than integration does
+(52.71 uW from VDD, 1.1 nW from VLOGIC in the channel, 1.01 uW for the logic).
 
 The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 (`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-The last whole run of `.ci/run` (commit ab88ac3, whose benches are those of 0083a02) took 25.3
-minutes on 8 cores and 161 CPU-minutes (user 159.6 min, system 1.3 min), with both
-configurations at SIGNOFF PASS and the pending list printed after them. That is over the 100
-CPU-minutes that a 2-core machine needs to stay well inside CI's 120 minutes; on 2 cores the run
-would take about 80 minutes. The times by bench below are from the run folders of 0083a02. The
-slowest bench is `channel`: 23 runs of 204 s each on average under the 8-way load, 78 minutes
-in all. The rest is the `model` bench (20 minutes, a whole-channel run inside it at each
-corner), `inl` (17), the three planted faults (about 20, the frame rerun at every corner
-among them), `frame` (12), `pretrim` (10), `loop` (9) and `comparator_block` (6), from the run
-folders' times. A smooth bench clock cut the channel's Newton iterations by a quarter; the
-other attempts are in the design notes.
+The last whole run of `.ci/run` (commit 52285fd) took 19.6 minutes on 8 cores and 115.0
+CPU-minutes (user 113.8 min, system 1.2 min), with both configurations at SIGNOFF PASS and
+the pending list printed after them. That is over the 100 CPU-minutes that keep a 2-core machine
+well inside CI's 120 minutes, and it stands on the pending list; on 2 cores the run would take
+about 60 minutes (an estimate: the CPU time over two cores). It was 161 CPU-minutes on ab88ac3;
+operating points that no longer spend 5,000 Newton iterations before gmin stepping, the logic's
+outputs driven straight from their bridges instead of through 13 kit buffers, a charge
+tolerance of 2e-14 C in the decks with the logic, and a 400 ns step in `pretrim` brought it
+down, while the logic's own deck in `power` added about 2.6 (design notes, CPU time of a
+sign-off run). By ngspice's own times the 23 `channel` runs take about 45 minutes, the model's five
+whole-channel runs about 9, the frame bench and its rerun under the mirror fault about 9 each,
+`inl` about 8, `pretrim` 6 and `comparator_block` about 5.
 
 ## Use
 
@@ -104,9 +105,8 @@ KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Pytho
 klayout module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`. You
 also need `signoff`, the sign-off command of this kind of machine: `make test` runs it on every
 configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off.
-Both configurations now end with `SIGNOFF PASS`. The pending list still holds the logic's own
-supply current in the power figure, a part that signoff does not check, so the channel is not
-released until it is built.
+Both configurations now end with `SIGNOFF PASS`. The pending list still holds the CPU time of a
+whole run, a project requirement that signoff does not check.
 
 ```
 make typical      # build, then the whole channel at typical: calibration, then integrations
@@ -205,7 +205,7 @@ crossed corners included (`cds_block`). T_int is measured to the fall of that ga
 | `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
 | `model/` | the real-number model, one module a file, its frame top and their Tcl drivers |
 | `flow/` | the OpenROAD flow script for `betsi_ctrl`, its configuration, constraints and timing scripts |
-| `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), and the model, frame and logic benches |
+| `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), the model, frame and logic benches, and the power bench with the logic's own deck |
 | `benches/meas/` | measurement scripts in Tcl |
 | `signoff/` | the locked limits, the channel's configuration, the core's (`core.toml`), the crossed corners (`crossed/`) and the pending list |
 | `tests/` | Tcl tests of the measurements and drivers, the logic testbenches, and the planted faults |
@@ -221,8 +221,9 @@ own wiring; the other cells are schematics with estimated wire loads. The noise 
 estimate from .noise, because ngspice has no periodic noise analysis: the CTIA's output noise in
 integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, the track-mode noise
 of `hold` is added, and the dark current's shot noise enters as a resistor of 2kT/(qI) from
-`inn` to VCM. The logic in `channel` and `power` runs in Icarus through d_cosim, so the power
-figure does not hold the logic's own supply current (on the pending list).
+`inn` to VCM. The logic in `channel` and `power` runs in Icarus through d_cosim, its outputs
+driven straight from the bridges into the level shifters; `power` then runs the logic alone,
+synthesised by Yosys onto the kit's cells, on their transistors, and adds its supply.
 
 `signoff run signoff/core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an
 LVS match of the extracted layout against `cells/ctia_core.sch`, and the OTA's DC gain on the
@@ -233,7 +234,7 @@ which LVS must catch.
 |---|---|---|
 | `channel` | from zero, with the supplies, bias lines and calibration source preset near their levels, EN at 2.5 us, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
-| `power` | calibration, then one integration; both supplies, the bias reference included | power_uw |
+| `power` | calibration, then one integration, both supplies with the bias reference; then the logic synthesised onto the kit's cells (`benches/gates_to_spice.tcl`), on transistors over six cycles of its start-up count (`power_logic.sp`) | power_uw (the sum), power_vdd_uw, power_vlogic_uw, power_logic_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
 | `noise` | .noise in integration and in track mode, with the dark current's shot noise | noise_mv, out_op_v |
 | `loop` | loop gain by Tian's method at the OTA output, in reset and in integration at codes 0 and 31, with the calibration source on `inn` | pm_reset_deg, pm_int_deg, out_op_v |
