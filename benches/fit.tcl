@@ -89,8 +89,9 @@ proc generated_run {name title header body} {
 }
 
 # Offsets of comparators at their preamplifier, one deck each: the comparator with its own
-# bias cell and column follower, hold 2 mV either side of VREF, enabled, latch in reset. The
-# offset is where the preamplifier's outputs cross, referred to hold. With a mismatch header,
+# bias cell and column follower, hold 2 mV either side of VREF in a two-point DC sweep (half
+# the time of two operating points, the same figures), enabled, latch in reset. The offset is
+# where the preamplifier's outputs cross, referred to hold. With a mismatch header,
 # each deck takes the header's seed plus its index. A transient staircase of 12 comparators
 # on one bias cell found no operating point, and 16 in one deck needed minutes of gmin
 # stepping, so the latch pair's own offset, divided by the preamplifier's gain, is left out.
@@ -106,24 +107,20 @@ ven en 0 {vdd}
 venb en_b 0 0
 vstrobe strobe 0 0
 vstrobeb strobe_b 0 {vdd}
-.param vref=0.293 offset=0
+.param vref=0.293
 vvref vref 0 {vref}
-vhold hold 0 {vref+offset}
+vhold hold 0 {vref}
 ibias vdd ibias 1u
 xbias ibias en en_b vbp vbn vbc vdd 0 bias
 xcol hold out vbp vbc vdd 0 colbuf
 xcmp out vref strobe strobe_b vbp vbc en en_b dout vdd vlogic 0 comparator
+* hold at VREF - 2 mV, then VREF + 2 mV: the second point starts from the first
 .control
-alterparam offset=2m
-reset
-op
-let high = v(xcmp.p1) - v(xcmp.p2)
-print high
-alterparam offset=-2m
-reset
-op
-let low = v(xcmp.p1) - v(xcmp.p2)
+dc vhold 0.291 0.295 0.004
+let low = v(xcmp.p1)[0] - v(xcmp.p2)[0]
 print low
+let high = v(xcmp.p1)[1] - v(xcmp.p2)[1]
+print high
 .endc
 }
     set channel [open $header r]

@@ -403,6 +403,11 @@ Miller fault runs again. What was found, and what was done:
   400 ns step limit instead of 200 ns: with the buffers gone as well, its gain errors at tt
   moved by 0.02 to 0.05 % and each run took about 17 CPU-seconds, against 33 s of ngspice
   time each in the run on ab88ac3.
+- The comparator decks of the model's block runs, 17 at each corner in ``frame``, each found
+  two operating points, hold 2 mV either side of VREF. A two-point DC sweep, whose second
+  point starts from the first, took 1.0 s against 2.2 s a deck, and ``frame`` at ss_cold gave
+  the same comparator sigma (1.839 mV) and spread (1.1775 %) as the run on 52285fd
+  (``signoff sim`` of ``frame`` at ss_cold).
 - ``inl`` with a 400 ns step limit took 79 s against 89 s at ff_cold and moved the INL from
   0.110 % to 0.114 %; it keeps 200 ns.
 
