@@ -352,17 +352,18 @@ kit's cells (115 cells, 32 flip-flops; no clock tree, which the routed netlist a
 the smooth clock of the channel deck this deck also stopped within 3 us ('trouble with node
 clk', at every method and tolerance tried); with a pulse clock of 2 ns edges it ran with the
 project's Gear method and tolerance, 12 us in about 150 CPU-seconds (scratch copies at tt, not
-kept). Through 50 Ohm straight onto the 32 clock pins it then stopped at a clock edge at
-7.5 us in the bench at the default ``chgtol`` (clean-clone run on e675ff6), and a copy with an
-ideal clock source stopped at 10 us at 2e-14 C; through one sg13g2_buf_8, as a clock tree
-would drive the pins, it ran at both settings and the trapezoidal method ran too, with 1.011,
-1.015 and 1.018 uW (copies of the bench's deck at tt, not kept). Reaching integration takes 130 cycles, about half an hour of CPU, so the deck measures
-the draw over six cycles of the start-up count instead, which toggles the tick register every
-cycle where integration toggles only the clock's own load: an upper bound for the draw during
-integration. ``power_uw`` is the channel's two supplies plus that draw (the figures are in the
-datasheet). In the first copies, with the clock through 50 Ohm, the trapezoidal method and
-reltol 1e-3 gave 0.74 uA against 0.86 uA with Gear at 1e-4 over the same window, so the
-logic's figure is good to about 15 %, under 0.2 uW.
+kept). Through 50 Ohm straight onto the 32 clock pins it then stopped at a clock edge at 7.5 us
+in the bench at the default ``chgtol`` (clean-clone run on e675ff6), and a copy with an ideal
+clock source stopped at 10 us at 2e-14 C; through one sg13g2_buf_8, as a clock tree would drive
+the pins, it ran at both settings, with 1.011 and 1.015 uW, and through 50 Ohm the trapezoidal
+method ran, with 1.018 uW (copies of the bench's deck at tt, not kept). Reaching integration
+takes 130 cycles, about half an hour of CPU, so the deck measures the draw over six cycles of
+the start-up count instead, which toggles the tick register every cycle where integration
+toggles only the clock's own load: an upper bound for the draw during integration. ``power_uw``
+is the channel's two supplies plus that draw (the figures are in the datasheet). In the first
+copies, with the clock through 50 Ohm, the trapezoidal method and reltol 1e-3 gave 0.74 uA
+against 0.86 uA with Gear at 1e-4 over the same window, so the logic's figure is good to about
+15 %, under 0.2 uW.
 
 CPU time of a sign-off run
 --------------------------
@@ -420,7 +421,10 @@ minutes each (per corner: block runs 32 s, 40 mirrors 21 s, 16 comparators 25 s,
 frame 27 s), ``inl`` about 8 and ``comparator_block`` about 5. What is left is the rows' own
 work: the 23 channel runs are the specification's corners, skews and mismatch samples, and
 each spends most of its time at the logic's 40 switching events of the search. The run stays
-over its 100 CPU-minutes by about 15 %, and the item stands on the pending list.
+over its 100 CPU-minutes by about 15 %, and the item stands on the pending list. The next
+clean-clone run (8f3773c, with the comparator decks' DC sweep) gave the same figures in 19.8
+minutes and 118.6 CPU-minutes: the same work varies by a few minutes from run to run, more
+than the sweep saved.
 
 Two ways to cut the clock's cost were tried on the first 56 us of the deck at tt and dropped. A
 clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icarus cosimulation
