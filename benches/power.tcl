@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] fit.tcl]
 # the channel: analog blocks, level shifters and the input buffers on transistors
 meas::note "$corner: whole channel, calibration and integration"
 set text [simulate channel [write_deck [file join $here power.sp] channel "cf_skew=0"]]
+set power_channel [value $text power_channel_uw channel]
 set power_vdd [value $text power_vdd_uw channel]
 set power_vlogic [value $text power_vlogic_uw channel]
 
@@ -44,4 +45,4 @@ puts [format "logic: %.4g uW from its own VLOGIC (power_logic.sp, synthesised ce
 puts "power_vdd_uw = $power_vdd"
 puts "power_vlogic_uw = $power_vlogic"
 puts "power_logic_uw = $power_logic"
-puts [format "power_uw = %.6g" [expr {$power_vdd + $power_vlogic + $power_logic}]]
+puts [format "power_uw = %.6g" [expr {$power_channel + $power_logic}]]

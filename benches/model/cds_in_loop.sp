@@ -22,8 +22,8 @@ xls1 trim_lo t1 tb1 vdd vlogic 0 lvlup
 xls0 trim_lo t0 tb0 vdd vlogic 0 lvlup
 
 * a calibration step: reset released at 2 us, clamp at 3 us, charge over 3 us from 4 us,
-* sample opened at 14 us, as in a search step, each through 1 kOhm as the channel's benches
-* drive them
+* sample opened at 14 us, as in a search step, each through 1 kOhm as the sequencer of inl
+* and pretrim drives them
 vrst_lv rst_src 0 pwl(0 {vlogic} 2u {vlogic} 2.002u 0)
 vclamp_lv clamp_src 0 pwl(0 {vlogic} 3u {vlogic} 3.002u 0)
 vsample_lv sample_src 0 pwl(0 {vlogic} 14u {vlogic} 14.002u 0)
