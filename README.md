@@ -85,20 +85,20 @@ The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-The last whole run of `.ci/run` (commit 8f3773c, whose figures are those of 52285fd) took 19.8
-minutes on 8 cores and 118.6 CPU-minutes (user 117.4 min, system 1.3 min), with both
-configurations at SIGNOFF PASS and the pending list printed after them; the run on 52285fd took
-19.6 minutes and 115.0 CPU-minutes, so the same work varies by a few minutes from run to run.
-That is over the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes, and it
-stands on the pending list; on 2 cores the run would take about 60 minutes (an estimate: the CPU
-time over two cores). It was 161 CPU-minutes on ab88ac3; operating points that no longer spend
-5,000 Newton iterations before gmin stepping, the logic's outputs driven straight from their
-bridges instead of through 13 kit buffers, a charge tolerance of 2e-14 C in the decks with the
-logic, and a 400 ns step in `pretrim` brought it down, while the logic's own deck in `power`
-added about 2.6 (design notes, CPU time of a sign-off run). By ngspice's own times the 23
-`channel` runs take about 45 minutes, the model's five whole-channel runs about 9, the frame
-bench and its rerun under the mirror fault about 9 each, `inl` about 8, `pretrim` 6 and
-`comparator_block` about 5.
+The last whole run of `.ci/run` (commit 8515479, whose figures are those of 52285fd but for the
+last digit of the power) took 19.8 minutes on 8 cores and 119.6 CPU-minutes (user 118.3 min,
+system 1.3 min), with both configurations at SIGNOFF PASS and the pending list printed after
+them; the runs on 52285fd and 8f3773c took 115.0 and 118.6 CPU-minutes, so the same work varies
+by a few minutes from run to run. That is over the 100 CPU-minutes that keep a 2-core machine
+well inside CI's 120 minutes, and it stands on the pending list; on 2 cores the run would take
+about 60 minutes (an estimate: the CPU time over two cores). It was 161 CPU-minutes on ab88ac3;
+operating points that no longer spend 5,000 Newton iterations before gmin stepping, the logic's
+outputs driven straight from their bridges instead of through 13 kit buffers, a charge tolerance
+of 2e-14 C in the decks with the logic, and a 400 ns step in `pretrim` brought it down, while
+the logic's own deck in `power` added about 2.6 (design notes, CPU time of a sign-off run). By
+ngspice's own times the 23 `channel` runs take about 45 minutes, the model's five whole-channel
+runs about 9, the frame bench and its rerun under the mirror fault about 9 each, `inl` about 8,
+`pretrim` 6 and `comparator_block` about 5.
 
 ## Use
 
