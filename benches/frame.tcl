@@ -47,14 +47,45 @@ proc spread {numbers} {
     return [list $mean [expr {sqrt($sum / ($n - 1))}]]
 }
 
+# One calibration mirror with its own 40 nA reference, output at VCM
+proc mirror_cells {count} {
+    set body "vvdd vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0\nvdump dump 0 1.8\n"
+    for {set index 0} {$index < $count} {incr index} {
+        append body "iiref$index iref$index 0 40n\nriref$index iref$index 0 1t\n"
+        append body "vinn$index inn$index 0 1.8\n"
+        append body "xcal$index iref$index inn$index dump on on_b vdd 0 cal_isrc\n"
+    }
+    return $body
+}
+
+# Find one nominal mirror's operating point first. Its node voltages seed every copy in the
+# mismatch run: from zero, the 40 cells' operating point took gmin stepping and about 18 s,
+# and from this guess it converges in about a dozen Newton steps to the same currents.
+meas::note "$corner: one calibration mirror, its operating point"
+set text [generated_run mirror_seed "BETSI calibration mirror, operating point" $env(SIGNOFF_HEADER) \
+    "[mirror_cells 1].control\nop\nprint all\n.endc"]
+set seed [dict create iref [value $text iref0 mirror_seed]]
+foreach {line node voltage} [regexp -all -inline -line {^xcal0\.(\w+) = (\S+)} $text] {
+    dict set seed $node $voltage
+}
+if {[dict size $seed] < 4} {
+    meas::fail "mirror_seed printed too few nodes of the mirror"
+}
+
 # calibration mirrors: each cell with its own 40 nA reference, output at VCM
 meas::note "$corner: $count calibration mirrors with mismatch"
-set body "vvdd vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0\nvdump dump 0 1.8\n"
+set body [mirror_cells $count]
+set nodeset {}
 for {set index 0} {$index < $count} {incr index} {
-    append body "iiref$index iref$index 0 40n\nriref$index iref$index 0 1t\n"
-    append body "vinn$index inn$index 0 1.8\n"
-    append body "xcal$index iref$index inn$index dump on on_b vdd 0 cal_isrc\n"
+    dict for {node voltage} $seed {
+        if {$node eq "iref"} {
+            lappend nodeset "v(iref$index)=$voltage"
+        } else {
+            lappend nodeset "v(xcal$index.$node)=$voltage"
+        }
+    }
 }
+append body ".nodeset [join $nodeset]\n"
 append body ".control\nop\n"
 for {set index 0} {$index < $count} {incr index} {
     append body "let mirror$index = i(vinn$index)\nprint mirror$index\n"

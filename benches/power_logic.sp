@@ -15,8 +15,9 @@ vclk clk_src 0 pulse(0 {vlogic} 1u 2n 2n 0.498u 1u)
 rclk clk_src clk_in 50
 xclk_buf clk clk_in vlogic 0 sg13g2_buf_8
 
-* EN mid-cycle as in the channel; INTEGRATE low; the comparator reads low
-ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
+* EN mid-cycle, before the first clock edge rather than at 2.5 us as in the channel, so the
+* count starts two cycles sooner; INTEGRATE low; the comparator reads low
+ven en_src 0 pwl(0 0 0.5u 0 0.502u {vlogic})
 ren en_src en 50
 vint integrate_src 0 0
 rint integrate_src integrate 50
@@ -41,12 +42,12 @@ cl_trim1 trim1 0 5f
 cl_trim0 trim0 0 5f
 cl_cal_done cal_done 0 5f
 
-* The supply current over six whole cycles of the start-up count, which begins at 4 us. The
+* The supply current over six whole cycles of the start-up count, which begins at 2 us. The
 * count toggles the tick register every cycle, where integration toggles only the clock's
 * own load, so this is an upper bound for the logic's draw during integration. Reaching
 * integration on transistors takes 130 cycles, about half an hour of CPU at this deck's rate.
-.tran 20n 11u 0 400n
+.tran 20n 9u 0 400n
 .save v(clk) v(bias_en) i(vvlogic)
-.meas tran i_logic avg i(vvlogic) from=5u to=11u
+.meas tran i_logic avg i(vvlogic) from=3u to=9u
 .meas tran power_logic_uw param='-i_logic*vlogic*1e6'
 .end

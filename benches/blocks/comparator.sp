@@ -1,7 +1,8 @@
 BETSI comparator block bench, decisions in both orders
 
-* The operating point at ss_cold needs more than the default 100 iterations.
-.option itl1=5000
+* The operating point at ss_cold needs more than the default 100 Newton iterations before
+* gmin stepping takes over; 5000 only spent seconds on attempts that failed.
+.option itl1=300
 
 * supply the comparator from its own sources
 vdd vdd 0 {vdd}
