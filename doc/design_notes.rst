@@ -431,3 +431,96 @@ clock from ``d_osc`` or from ``d_source`` in the digital domain stopped the Icar
 ('XSPICE time is behind vtime') once the analog solver rejected a step after a clock event,
 and a clock from the analog ``square`` model, whose corners are temporary breakpoints, took
 more time points than the smooth wave.
+
+Where the rest of the time goes
+-------------------------------
+
+CPU time on these machines is not a stable measure of work. On one 8-core machine, a
+clean-clone ``.ci/run`` of the unchanged tree (e5de68f) took 85.8 CPU-minutes when it ran
+alone, and a copy of the ``channel`` deck at tt took 71 CPU-seconds. Forty minutes later the
+same deck took 142 s alone on the same machine, and a whole run of the changed tree (945b288),
+which does less work, took 111.9 CPU-minutes. Two clean-clone runs started together on that
+machine, the unchanged tree beside the changed one, took 136.0 and 133.8 CPU-minutes. The
+same tree also took 119.6 CPU-minutes on the machine of the runs above and 67.7 on a third. A
+cut is therefore judged by two runs started together, the unchanged tree beside the changed
+one, and by the figures, which must not move.
+
+A second run of the unchanged tree (``make test`` in the same clone), with every simulator call
+timed by a wrapper that runs ngspice, vvp, iverilog, yosys, openroad, magic, netgen, klayout
+and xschem under ``/usr/bin/time``, gave these CPU-seconds by bench, 4,746 of the run's 4,906:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU-seconds
+     - What takes it
+   * - ``channel``
+     - 2,064
+     - 23 runs of the whole channel, about 90 s each
+   * - ``model``
+     - 568
+     - five whole-channel runs, 89 s each; block runs
+   * - ``frame``
+     - 372 and 329
+     - the bench and its rerun under the mirror fault: block runs (``cds_in_loop`` 18 s a
+       corner), 40 mirrors (18 s), 16 comparators (7 s), the frame in Icarus (18.5 s)
+   * - ``inl``
+     - 476
+     - 95 s a corner
+   * - ``comparator_block``
+     - 263
+     - 53 s a corner, about 300 time points a trial
+   * - ``pretrim``
+     - 241
+     - 15 runs of 16 s
+   * - ``power``
+     - 210
+     - the channel deck (88 s) and the logic on transistors (121 s)
+   * - ``loop``
+     - 78 and 80
+     - the bench and its rerun under the Miller fault
+
+The 29 whole-channel runs (``channel``, the model's five and the one in ``power``) are 2,600
+of those seconds. With ``.option acct``, the run at tt spends 83 % of its time loading the
+matrix: 33,600 Newton iterations of 1.7 ms over about 275 PSP devices. Of its 6,745 time
+points, 4,000 fall in the search, about 70 at each switching of a level shifter. A lone
+``lvlup`` takes 70 time points at 10 to 30 ps for its 2 ns flip, whether its input ramps in
+0.1 ns or in 10 ns, so the cost is the level shifters' own edges at the kit's tolerances. What
+was tried on that run, and why each was dropped:
+
+- ``trtol`` has no effect in a deck with XSPICE devices, where ngspice uses ``xtrtol``.
+  ``xtrtol`` 10, 14 and 20 took 6, 13 and 18 % fewer iterations and moved the gain by 0.06 to
+  0.08 %, and at 14 and 20 one and three of the 23 ``channel`` runs stopped with 'timestep
+  too small' at a comparator decision (``signoff sim`` of ``channel``, all corners and
+  samples). ``xtrtol`` 3.5 took 22 % more iterations and moved the gain by 0.03 %, so the
+  gain's own numerical uncertainty is about 0.05 %.
+- Clock ticks only in the cycles where the logic's outputs can change (an explicit PWL in a
+  copy of the deck) took 4 % fewer iterations and moved the gain by 0.05 %.
+- KLU was 4 % faster in ``channel``, 5 to 6 % in ``inl`` and ``pretrim`` and 11 % slower in
+  ``comparator_block``, and it moved ``inl``'s held values by up to 5 mV and the gain of
+  ``pretrim`` by 0.04 %. ``bypass=1`` changed neither the iterations nor the time.
+- ``inl`` at a 400 ns step took 386 CPU-seconds against 476 in the timed run, but its figure moved from 0.029 to 0.044 % at
+  tt and from 0.080 to 0.069 % at ff_hot.
+- ``cds_in_loop``'s five transients as one run gave the same figures to a few microvolts in
+  the same time, because every step then adds three closing events. Seeding its operating
+  points from a first run saved 0.6 s of 14.
+- The 40 mirrors as a transient from preset gates were not settled after 20 us and took
+  longer than the operating point.
+
+Kept, with every figure of the run unchanged to the last printed digit:
+
+- The 40-mirror deck of ``frame`` took 18 s at each corner for its operating point, by gmin
+  stepping. One nominal mirror's operating point (0.7 s) now seeds every copy as a nodeset,
+  and the mismatch deck converges in 12 Newton steps, 8 s in all, with the same currents.
+- ``comparator_block`` allowed 5,000 Newton iterations for its operating points, which spent
+  3 s at ss_cold on attempts that failed before gmin stepping; 300 now.
+- ``power_logic.sp`` raises EN before the first clock edge instead of at 2.5 us, so the same six
+  cycles of the start-up count end 2 us sooner; ``power_logic_uw`` is 1.011 uW either way.
+
+Together these cut the run by 1.6 % (the pair of runs started together: 133.8 against 136.0
+CPU-minutes), and every row's figure stayed as it was. What remains is the rows' own work: the
+23 ``channel`` runs are the specification's corners, skews and mismatch samples, the model
+and ``power`` need one whole channel each at their corners, and each whole-channel run spends
+most of its time on the level shifters' edges. A whole run stays near or over its 100
+CPU-minutes, depending on the machine's state, and the item stays on the pending list.

@@ -85,20 +85,19 @@ The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-The last whole run of `.ci/run` (commit 8515479, whose figures are those of 52285fd but for the
-last digit of the power) took 19.8 minutes on 8 cores and 119.6 CPU-minutes (user 118.3 min,
-system 1.3 min), with both configurations at SIGNOFF PASS and the pending list printed after
-them; the runs on 52285fd and 8f3773c took 115.0 and 118.6 CPU-minutes, so the same work varies
-by a few minutes from run to run. That is over the 100 CPU-minutes that keep a 2-core machine
-well inside CI's 120 minutes, and it stands on the pending list; on 2 cores the run would take
-about 60 minutes (an estimate: the CPU time over two cores). It was 161 CPU-minutes on ab88ac3;
-operating points that no longer spend 5,000 Newton iterations before gmin stepping, the logic's
-outputs driven straight from their bridges instead of through 13 kit buffers, a charge tolerance
-of 2e-14 C in the decks with the logic, and a 400 ns step in `pretrim` brought it down, while
-the logic's own deck in `power` added about 2.6 (design notes, CPU time of a sign-off run). By
-ngspice's own times the 23 `channel` runs take about 45 minutes, the model's five whole-channel
-runs about 9, the frame bench and its rerun under the mirror fault about 9 each, `inl` about 8,
-`pretrim` 6 and `comparator_block` about 5.
+A whole clean-clone run of `.ci/run` on 945b288, whose benches are those of this commit, took 18.5
+minutes on 8 cores and 111.9 CPU-minutes (user 110.7 min, system 1.2 min), with both
+configurations at SIGNOFF PASS and every figure as in the table above. CPU time on these machines
+changes with the machine's state more than with the work: on the same machine the tree before it
+(e5de68f) took 85.8 CPU-minutes when it ran alone, and 136.0 when it ran beside 945b288, which
+took 133.8, while the same tree took 119.6 and 67.7 on two other machines. The run is therefore
+over the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes whenever the
+machine is slow, and the item stands on the pending list; on 2 cores it would take about 40 to 70
+minutes (an estimate: the CPU time over two cores). In a timed `make test` of e5de68f (81.8
+CPU-minutes), the 23 `channel` runs took 34 of them, the model 9.5, `frame` and its rerun under
+the mirror fault 11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and `power` 3.5. Each
+whole-channel run spends most of its time on the level shifters' edges (design notes, CPU time of
+a sign-off run).
 
 ## Use
 
