@@ -66,6 +66,9 @@ set text [generated_run mirror_seed "BETSI calibration mirror, operating point" 
     "[mirror_cells 1].control\nop\nprint all\n.endc"]
 set seed [dict create iref [value $text iref0 mirror_seed]]
 foreach {line node voltage} [regexp -all -inline -line {^xcal0\.(\w+) = (\S+)} $text] {
+    if {[meas::number $voltage] eq ""} {
+        meas::fail "mirror_seed: node $node reads '$voltage'"
+    }
     dict set seed $node $voltage
 }
 if {[dict size $seed] < 4} {
