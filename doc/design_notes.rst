@@ -440,7 +440,9 @@ clean-clone ``.ci/run`` of the unchanged tree (e5de68f) took 85.8 CPU-minutes wh
 alone, and a copy of the ``channel`` deck at tt took 71 CPU-seconds. Forty minutes later the
 same deck took 142 s alone on the same machine, and a whole run of the changed tree (945b288),
 which does less work, took 111.9 CPU-minutes. Two clean-clone runs started together on that
-machine, the unchanged tree beside the changed one, took 136.0 and 133.8 CPU-minutes. The
+machine, the unchanged tree beside the changed one, took 136.0 and 133.8 CPU-minutes. Later
+still the deck took 91 s, and a run of e807a1a, which differs from 945b288 by one input check
+in ``frame.tcl``, 124.8 CPU-minutes. The
 same tree also took 119.6 CPU-minutes on the machine of the runs above and 67.7 on a third. A
 cut is therefore judged by two runs started together, the unchanged tree beside the changed
 one, and by the figures, which must not move.

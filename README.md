@@ -85,19 +85,19 @@ The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
 
-A whole clean-clone run of `.ci/run` on 945b288, whose benches are those of this commit, took 18.5
-minutes on 8 cores and 111.9 CPU-minutes (user 110.7 min, system 1.2 min), with both
-configurations at SIGNOFF PASS and every figure as in the table above. CPU time on these machines
-changes with the machine's state more than with the work: on the same machine the tree before it
-(e5de68f) took 85.8 CPU-minutes when it ran alone, and 136.0 when it ran beside 945b288, which
-took 133.8, while the same tree took 119.6 and 67.7 on two other machines. The run is therefore
-over the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes whenever the
-machine is slow, and the item stands on the pending list; on 2 cores it would take about 40 to 70
-minutes (an estimate: the CPU time over two cores). In a timed `make test` of e5de68f (81.8
-CPU-minutes), the 23 `channel` runs took 34 of them, the model 9.5, `frame` and its rerun under
-the mirror fault 11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and `power` 3.5. Each
-whole-channel run spends most of its time on the level shifters' edges (design notes, CPU time of
-a sign-off run).
+The last whole clean-clone run of `.ci/run` (e807a1a) took 20.2 minutes on 8 cores and 124.8
+CPU-minutes (user 123.5 min, system 1.3 min), with both configurations at SIGNOFF PASS and every
+figure as in the table above. CPU time on these machines changes with the machine's state more
+than with the work: on the same machine a copy of one `channel` deck took 71, 142 and 91
+CPU-seconds at three times of the day, the tree before these cuts (e5de68f) took 85.8 CPU-minutes
+when it ran alone and 136.0 when it ran beside 945b288, which does the same work as e807a1a and
+took 133.8, and the same tree took 119.6 and 67.7 on two other machines. The run is therefore over
+the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes whenever the machine
+is slow, and the item stands on the pending list; on 2 cores it would take about 40 to 70 minutes
+(an estimate: the CPU time over two cores). In a timed `make test` of e5de68f (81.8 CPU-minutes),
+the 23 `channel` runs took 34 of them, the model 9.5, `frame` and its rerun under the mirror fault
+11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and `power` 3.5. Each whole-channel run
+spends most of its time on the level shifters' edges (design notes, CPU time of a sign-off run).
 
 ## Use
 
