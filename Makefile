@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \
-        model frame plots crossed test clean
+        model frame plots crossed test clean check-cal check-corner vref-window
 
 all: netlists rtl build/layout/ctia_core.gds
 
@@ -75,22 +75,46 @@ test-meas:
 flow:
 	tclsh flow/run.tcl
 
+# Each run below gets a folder of its own under build/, named by the time it started, so
+# no run overwrites another. The make variables are checked before anything runs.
+STAMP    := $(shell date +%Y%m%d-%H%M%S)
+PROGRESS := tclsh benches/progress.tcl
+CHECK    := tclsh benches/check_args.tcl
+LIGHT    ?= 0
+CORNER   ?= tt
+
 # whole channel at typical: calibration, then the signal and dark integrations
 typical: netlists rtl build/layout/ctia_core.gds
-	signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 --samples 0 --out build/typical
+	$(PROGRESS) build/typical/$(STAMP) signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 \
+	    --samples 0 --out build/typical/$(STAMP)
 
-# calibration with the fixed feedback capacitor off by CF_SKEW percent
-cal: netlists rtl build/layout/ctia_core.gds
-	signoff sim $(CONFIG) channel --corner tt --at cf_skew=$(CF_SKEW) --samples 0 --out build/cal
+# calibration with the fixed feedback capacitor off by CF_SKEW percent, and LIGHT amperes of
+# light during calibration (the dark by default)
+cal: check-cal netlists rtl build/layout/ctia_core.gds
+	$(PROGRESS) build/cal/skew$(CF_SKEW)-$(STAMP) signoff sim $(CONFIG) channel --corner $(CORNER) \
+	    --at cf_skew=$(CF_SKEW) --at cal_light=$(LIGHT) --samples 0 --out build/cal/skew$(CF_SKEW)-$(STAMP)
+
+check-cal:
+	@$(CHECK) skew '$(CF_SKEW)' light '$(LIGHT)' corner '$(CORNER)'
 
 # model fitted to the block runs at CORNER, against the whole channel on transistors
-CORNER ?= tt
-model: netlists rtl build/layout/ctia_core.gds
-	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+model: check-corner netlists rtl build/layout/ctia_core.gds
+	$(PROGRESS) build/model/$(CORNER)-$(STAMP) signoff sim $(CONFIG) model --corner $(CORNER) \
+	    --samples 0 --out build/model/$(CORNER)-$(STAMP)
 
 # 36 x 80 channels on the model, with the mismatch that block runs at CORNER measure
-frame: netlists build/layout/ctia_core.gds
-	signoff sim $(CONFIG) frame --corner $(CORNER) --samples 0 --out build/frame
+frame: check-corner netlists build/layout/ctia_core.gds
+	$(PROGRESS) build/frame/$(CORNER)-$(STAMP) signoff sim $(CONFIG) frame --corner $(CORNER) \
+	    --samples 0 --out build/frame/$(CORNER)-$(STAMP)
+
+check-corner:
+	@$(CHECK) corner '$(CORNER)'
+
+# VREF window of the search on the model, fed with each corner's parameters from the last
+# whole sign-off run
+vref-window:
+	tclsh model/vref_window.tcl $(wildcard build/signoff/betsi/spec/model/*/model.params) \
+	    --out build/vref-window/$(STAMP)
 
 # datasheet plots from the last whole sign-off run (doc/*.png)
 plots:

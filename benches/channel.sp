@@ -17,13 +17,13 @@ ven en_src 0 pwl(0 0 2.5u 0 2.502u {vlogic})
 vint integrate_src 0 pwl(0 0 157.5u 0 157.502u {vlogic} 257.5u {vlogic} 257.502u 0
 + 291.5u 0 291.502u {vlogic} 391.5u {vlogic} 391.502u 0)
 
-* light: up to 50 pA is allowed until calibration ends at 126 us; excitation pulses end at
-* 138 and 272 us, with a background decaying after each, and 1 nA of fluorescence in the
-* first window
-.param ibg=10n taubg=2u isig=1n
+* light: the channel calibrates in the dark unless cal_light is set (a current in A until
+* calibration ends at 126 us); excitation pulses end at 138 and 272 us, with a background
+* decaying after each, and 1 nA of fluorescence in the first window
+.param ibg=10n taubg=2u isig=1n cal_light=0
 bbg vdd inn i={ibg}*((time>=128u && time<138u) ? 1 : (time>=138u && time<262u) ? exp(-(time-138u)/{taubg})
 + : (time>=262u && time<272u) ? 1 : (time>=272u) ? exp(-(time-272u)/{taubg}) : 0)
-ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
+ilight vdd inn pwl(0 {cal_light} 127u {cal_light} 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 
 * Start from zero, with EN low, rather than from an operating point of a channel whose
 * bias is off and whose summing node floats. A 400 ns step limit moved the gain by 0.02 %
@@ -43,9 +43,12 @@ ilight vdd inn pwl(0 50p 127u 50p 128u 0 148u 0 150u {isig} 266u {isig} 268u 0)
 .meas tran b0 find v(xchan.trim0) at=140u
 .meas tran code param='16*(b4>vdd/2)+8*(b3>vdd/2)+4*(b2>vdd/2)+2*(b1>vdd/2)+(b0>vdd/2)'
 
+* a search that ends on code 0 or 31 has run out of trim range, whatever the gain reads
+.meas tran code_at_limit param='(code<0.5)+(code>30.5)'
+
 * Step still settling at the last trial, whose sample opens at 123 us: the change at the
-* CTIA output over the next 2 us. The 50 pA of light allowed during calibration adds about
-* 1 mV of its own over that time.
+* CTIA output over the next 2 us. Light during calibration adds its own 0.02 mV a pA over
+* that time.
 .meas tran octa_trial find v(xchan.octa) at=123.1u
 .meas tran octa_later find v(xchan.octa) at=125.1u
 .meas tran settle_mv param='(octa_later-octa_trial)*1e3'

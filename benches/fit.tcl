@@ -107,16 +107,18 @@ ven en 0 {vdd}
 venb en_b 0 0
 vstrobe strobe 0 0
 vstrobeb strobe_b 0 {vdd}
-.param vref=0.293
+.param vref=0.307
 vvref vref 0 {vref}
 vhold hold 0 {vref}
 ibias vdd ibias 1u
-xbias ibias en en_b vbp vbn vbc vdd 0 bias
+xbias ibias en en_b vbp vbn vbc vdd vdd 0 bias
 xcol hold out vbp vbc vdd 0 colbuf
 xcmp out vref strobe strobe_b vbp vbc en en_b dout vdd vlogic 0 comparator
 * hold at VREF - 2 mV, then VREF + 2 mV: the second point starts from the first
+.csparam hold_low={vref-2m}
+.csparam hold_high={vref+2m}
 .control
-dc vhold 0.291 0.295 0.004
+dc vhold $&hold_low $&hold_high 0.004
 let low = v(xcmp.p1)[0] - v(xcmp.p2)[0]
 print low
 let high = v(xcmp.p1)[1] - v(xcmp.p2)[1]

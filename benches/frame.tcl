@@ -47,13 +47,15 @@ proc spread {numbers} {
     return [list $mean [expr {sqrt($sum / ($n - 1))}]]
 }
 
-# One calibration mirror with its own 40 nA reference, output at VCM
+# One calibration mirror with its own 40 nA reference, output at VCM. Its pin stage is fed
+# by a bench sink at the bias cell's tap current, which sets no part of the mirror's DC current.
 proc mirror_cells {count} {
     set body "vvdd vdd 0 {vdd}\nvon on 0 {vdd}\nvonb on_b 0 0\nvdump dump 0 1.8\n"
     for {set index 0} {$index < $count} {incr index} {
         append body "iiref$index iref$index 0 40n\nriref$index iref$index 0 1t\n"
+        append body "iibias_on$index ibias_on$index 0 0.28u\n"
         append body "vinn$index inn$index 0 1.8\n"
-        append body "xcal$index iref$index inn$index dump on on_b vdd 0 cal_isrc\n"
+        append body "xcal$index iref$index inn$index dump on on_b ibias_on$index vdd 0 cal_isrc\n"
     }
     return $body
 }
@@ -64,7 +66,7 @@ proc mirror_cells {count} {
 meas::note "$corner: one calibration mirror, its operating point"
 set text [generated_run mirror_seed "BETSI calibration mirror, operating point" $env(SIGNOFF_HEADER) \
     "[mirror_cells 1].control\nop\nprint all\n.endc"]
-set seed [dict create iref [value $text iref0 mirror_seed]]
+set seed [dict create iref [value $text iref0 mirror_seed] ibias_on [value $text ibias_on0 mirror_seed]]
 foreach {line node voltage} [regexp -all -inline -line {^xcal0\.(\w+) = (\S+)} $text] {
     if {[meas::number $voltage] eq ""} {
         meas::fail "mirror_seed: node $node reads '$voltage'"
@@ -81,8 +83,8 @@ set body [mirror_cells $count]
 set nodeset {}
 for {set index 0} {$index < $count} {incr index} {
     dict for {node voltage} $seed {
-        if {$node eq "iref"} {
-            lappend nodeset "v(iref$index)=$voltage"
+        if {$node in {iref ibias_on}} {
+            lappend nodeset "v($node$index)=$voltage"
         } else {
             lappend nodeset "v(xcal$index.$node)=$voltage"
         }

@@ -9,7 +9,7 @@ BETSI CTIA loop gain, broken at the OTA output
 * supplies, bias and references
 vvdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+xbias ibias vdd 0 vbp vbn vbc ibias_on vdd 0 bias
 vvcm vcm_src 0 1.8
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p
@@ -48,7 +48,7 @@ riref iref 0 1t
 ciref iref 0 1p
 vcal_on cal_on 0 0
 vcal_onb cal_on_b 0 {vdd}
-xcal iref inn vcm cal_on cal_on_b vdd 0 cal_isrc
+xcal iref inn vcm cal_on cal_on_b ibias_on vdd 0 cal_isrc
 
 * The calibration source's follower loop also has a state with no current. A 1 POhm shunt
 * on every node lets gmin stepping find the working one; it draws 2 fA from inn.

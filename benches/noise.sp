@@ -7,7 +7,7 @@ BETSI read noise after CDS, estimated from .noise
 * supplies, bias and references
 vvdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+xbias ibias vdd 0 vbp vbn vbc vdd vdd 0 bias
 vvcm vcm_src 0 dc 1.8 ac 1
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p

@@ -10,6 +10,7 @@ C {ipin.sym} -20 240 0 0 {name=p3 lab=en_b}
 C {opin.sym} 540 -80 0 0 {name=p4 lab=vbp}
 C {opin.sym} 940 80 0 0 {name=p5 lab=vbn}
 C {opin.sym} 860 -80 0 0 {name=p6 lab=vbc}
+C {opin.sym} 300 360 0 0 {name=p9 lab=ibias_on}
 C {iopin.sym} -20 280 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -20 320 0 0 {name=p8 lab=vss}
 T {BETSI bias} -20 -480 0 0 0.6 0.6 {}
@@ -17,7 +18,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN0 w=2u l=4u ng=1 m=1 model=sg13
 C {lab_pin.sym} 120 50 0 1 {name=l3 sig_type=std_logic lab=vss}
 N 120 0 120 30 {}
 T {IBIAS diode, 1 uA,
-L=4u for matching and gds} 0 90 0 0 0.15 0.15 {}
+L=4u for matching and gds} -240 20 0 0 0.15 0.15 {}
 N -20 -100 120 -100 {}
 N 120 -100 120 -60 {}
 N 120 -60 120 -30 {}
@@ -106,3 +107,16 @@ T {off: vbc to vdd} 600 -340 0 0 0.15 0.15 {}
 N 660 -270 660 -290 {}
 N 660 -210 660 -120 {}
 N 660 -120 800 -120 {}
+N 60 0 60 420 {}
+N 60 420 200 420 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 420 0 0 {name=MN5 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 240 390 240 360 {}
+N 240 360 300 360 {}
+N 240 420 240 450 {}
+N 240 450 240 470 {}
+C {lab_pin.sym} 240 470 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {always-on tap: a quarter of the
+diode's W/L, 0.28 uA, taken ahead
+of the enable pass gate, biases the
+calibration source's pin stage
+whenever VDD is up} 300 400 0 0 0.15 0.15 {}

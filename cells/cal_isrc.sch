@@ -4,19 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -20 1280 0 0 {name=p1 lab=iref}
+C {ipin.sym} -20 1800 0 0 {name=p1 lab=iref}
 C {opin.sym} 860 1280 0 0 {name=p2 lab=out}
 C {iopin.sym} 440 1290 0 0 {name=p3 lab=dump}
 C {ipin.sym} -20 1440 0 0 {name=p4 lab=on}
 C {ipin.sym} -20 1480 0 0 {name=p5 lab=on_b}
-C {iopin.sym} -20 1520 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -20 1560 0 0 {name=p7 lab=vss}
+C {ipin.sym} -20 1520 0 0 {name=p8 lab=ibias_on}
+C {iopin.sym} -20 1560 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -20 1600 0 0 {name=p7 lab=vss}
 T {BETSI calibration current source} -220 -560 0 0 0.6 0.6 {}
 T {Reference and output mirrors are each thirteen 4u x 10u devices in series
 (W/L = 4/130, 520 um2): 40 nA in strong inversion, gm/I near 6, sigma(I) about 0.2 %.
-The gates (g, about 3.5 pF) are driven by a PMOS follower from the reference drain
-(iref), so IREF only has to charge the pin. The loop crosses near 25 kHz with
-65 degrees of margin.} -220 -490 0 0 0.25 0.25 {}
+The gates (g, about 3.5 pF) are driven by a PMOS follower from the reference drain d,
+which carries a 1 pF MIM. The follower loop crosses near 21 to 32 kHz with 63 to 70
+degrees of margin, whatever the pin's capacitance.
+The pin is held about one VGS above ground by a regulated cascode (MCG, MA) whose loop
+gain is only 3.4 to 3.8, set by the MA to diode-stack ratio, so a 0.2 to 10 pF pin
+settles in a few us and the pin loop keeps over 95 degrees at 0.2 pF. The stack current
+equals IREF at DC whatever the regulator does. The pin stage runs from ibias_on, an
+always-on tap of IBIAS, so it is biased whenever VDD is up (about 0.8 uA in all).} -220 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 0 0 1 {name=MR1 w=4u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 240 0 320 0 {}
 N 200 0 100 0 {}
@@ -235,7 +241,6 @@ leaves the stack about
 T {output cascode, holds the
 mirror VSD as inn moves} 600 1060 0 0 0.15 0.15 {}
 N 200 1070 200 1280 {}
-N -20 1280 200 1280 {}
 N 200 1280 280 1280 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 1200 0 0 {name=MSO w=0.5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1200 0 0 {name=l35 sig_type=std_logic lab=on_b}
@@ -257,8 +262,8 @@ N 320 1310 320 1330 {}
 C {lab_pin.sym} 320 1330 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {gate follower, 4u x 1u for gm/C(g)
 near 4 Meg rad/s; body on g in its
-own n-well, which keeps iref 1.2 V
-or more above ground} 0 1360 0 0 0.15 0.15 {}
+own n-well, which keeps d 1.2 V
+or more above ground} -400 1180 0 0 0.15 0.15 {}
 N 440 1110 440 1140 {}
 N 440 1140 440 1170 {}
 N 440 1140 700 1140 {}
@@ -275,3 +280,88 @@ T {follower load, one stack unit at the stack VSG,
 so 13 x IREF (0.52 uA). It pulls harder as g falls,
 so g recovers quickly at power-up, and it needs
 no bias before EN.} 400 -250 0 0 0.15 0.15 {}
+N 200 1280 200 1500 {}
+N 200 1500 200 1700 {}
+C {lab_wire.sym} 200 1620 0 1 {name=w37 sig_type=std_logic lab=d}
+C {sg13g2_pr/cap_cmim.sym} 120 1560 0 0 {name=CD w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+N 120 1530 120 1500 {}
+N 120 1500 200 1500 {}
+N 120 1590 120 1610 {}
+C {lab_pin.sym} 120 1610 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {1 pF on d: the follower
+loop's dominant pole once
+the pin is isolated} 20 1640 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1450 0 0 {name=MU w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 1420 320 1400 {}
+C {lab_pin.sym} 320 1400 0 1 {name=l39 sig_type=std_logic lab=g}
+N 280 1450 260 1450 {}
+C {lab_pin.sym} 260 1450 0 0 {name=l40 sig_type=std_logic lab=c}
+N 320 1450 360 1450 {}
+C {lab_pin.sym} 360 1450 0 1 {name=l41 sig_type=std_logic lab=vss}
+N 320 1480 320 1500 {}
+N 320 1500 200 1500 {}
+T {start-up: while d is
+below the pin's level it
+pulls g down and feeds the
+pin from MK; off in use
+(c - d below 0.3 V)} 380 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1730 0 1 {name=MCG w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 200 1730 160 1730 {}
+C {lab_pin.sym} 160 1730 0 0 {name=l42 sig_type=std_logic lab=vss}
+N 240 1730 440 1730 {}
+N 200 1760 200 1800 {}
+N -20 1800 200 1800 {}
+T {common gate at 40 nA,
+weak inversion, gm/I near
+27 /V} 60 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1650 0 0 {name=MPC w=1u l=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+N 440 1650 440 1620 {}
+N 440 1620 440 1600 {}
+C {lab_pin.sym} 440 1600 0 1 {name=l43 sig_type=std_logic lab=vdd}
+N 400 1650 380 1650 {}
+C {lab_pin.sym} 380 1650 0 0 {name=l44 sig_type=std_logic lab=ibias_on}
+N 440 1680 440 1730 {}
+N 440 1730 440 1770 {}
+C {lab_wire.sym} 440 1710 0 1 {name=w45 sig_type=std_logic lab=c}
+T {twice the tap,
+0.55 uA into c} 300 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1760 0 1 {name=MA w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 540 1730 440 1730 {}
+N 580 1760 600 1760 {}
+C {lab_pin.sym} 600 1760 0 1 {name=l46 sig_type=std_logic lab=iref}
+N 540 1760 500 1760 {}
+C {lab_pin.sym} 500 1760 0 0 {name=l47 sig_type=std_logic lab=vss}
+N 540 1790 540 1810 {}
+C {lab_pin.sym} 540 1810 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {regulating amplifier, 0.39 uA;
+the pin sits at its VGS,
+0.49 to 0.66 V} 620 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1800 0 0 {name=MD1 w=2.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 400 1800 400 1770 {}
+N 400 1770 440 1770 {}
+N 440 1800 480 1800 {}
+C {lab_pin.sym} 480 1800 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1860 0 0 {name=MD2 w=5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 400 1860 400 1830 {}
+N 400 1830 440 1830 {}
+C {lab_wire.sym} 420 1830 0 1 {name=w50 sig_type=std_logic lab=cm}
+N 440 1860 480 1860 {}
+C {lab_pin.sym} 480 1860 0 1 {name=l51 sig_type=std_logic lab=vss}
+N 440 1890 440 1910 {}
+C {lab_pin.sym} 440 1910 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {diode stack, 1.25 times MCG
+over MA, 0.16 uA: c sits at two
+VGS and the loop gain, gm(MA)
+over gm(diode)/2, is 3.4 to 3.8} 500 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 1650 0 0 {name=MPD w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 940 1650 940 1620 {}
+N 940 1620 940 1600 {}
+C {lab_pin.sym} 940 1600 0 1 {name=l53 sig_type=std_logic lab=vdd}
+N 940 1680 940 1700 {}
+N 940 1700 900 1700 {}
+N 900 1700 900 1650 {}
+N 940 1700 940 1740 {}
+C {lab_pin.sym} 940 1740 0 1 {name=l54 sig_type=std_logic lab=ibias_on}
+T {diode for the always-on
+tap, 0.28 uA, L = 4u as in
+the bias cell} 980 1620 0 0 0.15 0.15 {}

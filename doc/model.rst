@@ -194,13 +194,14 @@ prints its figures. It exits non-zero when the compile or the run fails or a fig
      - Effect
    * - ``--cf-skew``
      - 0
-     - fixed capacitor off by this many percent, as ``cf_skew`` in the channel benches
+     - fixed capacitor off by this many percent of 71.2 fF (its extracted value at tt) at
+       every corner, as ``cf_skew`` in the channel benches
    * - ``--isig``
      - 1e-9
      - photocurrent of the signal integration
    * - ``--light``
-     - 50e-12
-     - photocurrent during calibration, the most that the array controller allows
+     - 0
+     - photocurrent during calibration; the channel bench calibrates in the dark
    * - ``--cycles``
      - 100
      - length of each integration in clock cycles

@@ -68,10 +68,11 @@ if {[auto_execok gnuplot] eq ""} {
 }
 file mkdir $work
 
+# Draw with cairo, because the libgd terminal draws every dash type solid
 proc gnuplot {name script} {
     global work out
     set path [file join $work $name.gp]
-    spew $path "set terminal png size 640,400 font ',10' noenhanced\nset output '[file join $out $name.png]'\nset grid\n$script\n"
+    spew $path "set terminal pngcairo size 640,400 font ',10' noenhanced\nset output '[file join $out $name.png]'\nset grid\n$script\n"
     if {[catch {exec gnuplot $path 2>@ stderr} message]} {
         fail "gnuplot $name: $message"
     }
@@ -79,6 +80,14 @@ proc gnuplot {name script} {
 }
 
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+# Name the bench and the core netlist that one of its runs simulated
+proc netlist {bench folder} {
+    if {[regexp -line {^\* ctia_core, extracted} [slurp [file join $folder cells.spice]]]} {
+        return "$bench, core extracted"
+    }
+    return "$bench, core schematic"
+}
 
 # Results table for the datasheet: every row's worst value at each corner
 note "results table"
@@ -180,8 +189,9 @@ foreach corner $corners {
     append data "$row\n"
 }
 spew [file join $work gain_error.dat] $data
+set bench [netlist channel [lindex [glob -directory [file join $spec channel] tt_cf_skew_0*] 0]]
 gnuplot gain_error "
-set title 'Gain error after calibration (channel, core extracted)'
+set title 'Gain error after calibration ($bench)'
 set ylabel 'gain error (%)'
 set yrange \[-3.2:3.2\]
 set style data histograms
@@ -217,7 +227,7 @@ foreach corner $corners {
     lappend plot_lines "'[file join $work inl_$corner.dat]' using 1:2 with linespoints title '$corner'"
 }
 gnuplot inl "
-set title 'Held INL residuals over the 1.4 V swing (inl, core extracted)'
+set title 'Held INL residuals over the 1.4 V swing ([netlist inl [file join $spec inl tt]])'
 set xlabel 'integrated charge (fC)'
 set ylabel 'residual (% of 1.4 V)'
 set key bottom right
@@ -231,16 +241,18 @@ foreach corner $corners {
     foreach row [table [file join $spec noise $corner noise_cds.txt]] {
         lassign $row frequency density
         if {$frequency <= 0} continue
-        set weighted [expr {$density * 2 * abs(sin(acos(-1) * $frequency * 1e-3))}]
+        # Weight by the envelope of 2 |sin(pi f T)|, because the log grid lands on or
+        # next to its nulls above 1/T and draws them as spikes down to nothing
+        set weighted [expr {$density * 2 * sin(acos(-1) * min($frequency * 1e-3, 0.5))}]
         append data "$frequency [expr {$weighted * 1e6}]\n"
     }
     spew [file join $work noise_$corner.dat] $data
     lappend plot_lines "'[file join $work noise_$corner.dat]' using 1:2 with lines title '$corner'"
 }
 gnuplot noise "
-set title 'Output noise density after CDS weighting, T = 1 ms (noise, .noise estimate)'
+set title 'Output noise after CDS, T = 1 ms, from .noise ([netlist noise [file join $spec noise tt]])'
 set xlabel 'frequency (Hz)'
-set ylabel 'uV/sqrt(Hz)'
+set ylabel 'CDS-weighted density, envelope (uV/sqrt(Hz))'
 set logscale xy
 set format x '1e%L'
 set format y '%g'
@@ -250,12 +262,17 @@ plot [join $plot_lines ,]"
 
 # Loop gain in reset and integration at ff_hot, the corner with the least margin
 note "loop gain"
+set folder [file join $spec loop ff_hot]
 set plot_lines {}
+set phase_lines {}
+set marks ""
+set colour 0
 foreach {run label} {reset_0 {reset, code 0} reset_31 {reset, code 31} int_0 {integration, code 0} int_31 {integration, code 31}} {
+    incr colour
     set data ""
     set last ""
     set unwrap 0.0
-    foreach row [table [file join $spec loop ff_hot loop_$run.txt]] {
+    foreach row [table [file join $folder loop_$run.txt]] {
         lassign $row frequency real imaginary
         set magnitude [expr {20 * log10(hypot($real, $imaginary))}]
         set phase [expr {atan2($imaginary, $real) * 180 / acos(-1)}]
@@ -268,20 +285,41 @@ foreach {run label} {reset_0 {reset, code 0} reset_31 {reset, code 31} int_0 {in
         append data "$frequency $magnitude $phase\n"
     }
     spew [file join $work loop_$run.dat] $data
-    lappend plot_lines "'[file join $work loop_$run.dat]' using 1:2 with lines title '$label'"
-    lappend phase_lines "'[file join $work loop_$run.dat]' using 1:3 with lines axes x1y2 dt 2 notitle"
+    lappend plot_lines "'[file join $work loop_$run.dat]' using 1:2 with lines lc $colour lw 1.5 title '$label, gain'"
+    lappend phase_lines "'[file join $work loop_$run.dat]' using 1:3 with lines axes x1y2 lc $colour dt 2 title '$label, phase'"
+
+    # Mark the margin at the crossover, measured as the sign-off measured it
+    set result [exec tclsh [file join $root benches meas phase_margin.tcl] --name pm [file join $folder loop_$run.txt] 2>@ stderr]
+    if {![regexp -line {^pm = (\S+)} $result -> margin] || ![regexp -line {^pm_crossover_hz = (\S+)} $result -> crossover]} {
+        fail "no phase margin from loop_$run.txt"
+    }
+    set phase [expr {$margin - 180}]
+    switch $run {
+        reset_0 { set place "at $crossover, second [expr {$phase - 14}] left offset 0.5,0" }
+        reset_31 { set place "at $crossover, second [expr {$phase - 40}] left offset 0.5,0" }
+        int_0 { set place "at $crossover, second [expr {$phase + 15}] right offset -0.5,0" }
+        int_31 { set place "at $crossover, second [expr {$phase + 15}] left offset 0.5,0" }
+    }
+    append marks "set arrow from $crossover, second -180 to $crossover, second $phase heads size screen 0.008,90 lc $colour lw 2 front\n"
+    append marks "set label '[format %.1f $margin] deg' $place tc lt $colour boxed front\n"
+    append marks "set object circle at $crossover, first 0 size screen 0.006 fc lt $colour fs solid front\n"
 }
+# Put 0 dB and -180 deg on one line, so that each margin rises from it to its phase curve
 gnuplot loop "
-set title 'CTIA loop gain at ff_hot (loop, core extracted); phase on the right axis'
+set title 'CTIA loop gain at ff_hot, margins at unity gain ([netlist loop $folder])'
 set xlabel 'frequency (Hz)'
 set ylabel 'loop gain (dB)'
-set y2label 'phase (deg)'
-set y2tics
-set ytics nomirror
+set y2label 'phase (deg), dashed'
+set ytics 20 nomirror
+set y2tics 90
 set logscale x
 set format x '1e%L'
-set yrange \[-40:120\]
-set key top right
+set yrange \[-80:120\]
+set y2range \[-360:90\]
+set arrow from graph 0, first 0 to graph 1, first 0 nohead lc 'gray30' lw 1.5
+set style textbox opaque noborder margins 1,1
+$marks
+set key below maxrows 4 samplen 3 spacing 0.9
 plot [join $plot_lines ,], [join $phase_lines ,]"
 
 # Frame gain histogram at tt, from the model
@@ -332,6 +370,13 @@ foreach name [glob -directory $source -tails *] {
         file copy [file join $source $name] [file join $trace $name]
     }
 }
+
+# Save the comparator's replica of VREF as well, the level that OUT is compared against
+set deck [slurp [file join $trace run.sp]]
+if {![regsub -line {^\.end\s*$} $deck ".save v(xchan.xcmp.rep)\n.end" deck]} {
+    fail "the channel deck has no .end line"
+}
+spew [file join $trace run.sp] $deck
 set init [slurp [file join $runs spice .spiceinit]]
 spew [file join $trace .spiceinit] "$init\nset filetype=ascii\n"
 cd $trace
@@ -347,7 +392,7 @@ foreach line [split $header \n] {
         lappend names [lindex $fields 1]
     }
 }
-foreach want {time v(out) v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)} {
+foreach want {time v(out) v(xchan.xcmp.rep) v(xchan.trim4) v(xchan.trim3) v(xchan.trim2) v(xchan.trim1) v(xchan.trim0)} {
     if {[lsearch -exact $names $want] < 0} {
         fail "the trace has no $want"
     }
@@ -376,17 +421,22 @@ for {set index 0} {$index + $count < [llength $values]} {incr index [expr {$coun
     } elseif {$time - $since >= 50e-9} {
         set code $value
     }
-    append data "[expr {$time * 1e6}] [lindex $row [lsearch -exact $names v(out)]] $code\n"
+    set level [lindex $row [lsearch -exact $names v(out)]]
+    set replica [lindex $row [lsearch -exact $names v(xchan.xcmp.rep)]]
+    append data "[expr {$time * 1e6}] $level $code $replica\n"
 }
 spew [file join $work trace.dat] $data
 gnuplot search_trace "
-set title 'Calibration at tt, cf_skew 0 (channel, core extracted)'
+set title 'Calibration at tt, cf_skew 0 ([netlist channel $source])'
 set xlabel 'time (us)'
-set ylabel 'OUT (V)'
+set ylabel 'voltage (V)'
 set y2label 'trim code'
-set y2tics
+set y2tics 0, 4, 31
 set ytics nomirror
-set y2range \[0:32\]
+set yrange \[0:3\]
+set y2range \[0:64\]
 set xrange \[0:130\]
-set key bottom left
-plot '[file join $work trace.dat]' using 1:2 with lines title 'OUT', '' using 1:3 with steps axes x1y2 lw 2 title 'trim code'"
+set key top right box opaque
+plot '[file join $work trace.dat]' using 1:2 with lines title 'OUT', \\
+    '' using 1:4 with lines lw 1.5 title 'VREF at the comparator (replica output)', \\
+    '' using 1:3 with steps axes x1y2 lw 2 title 'trim code'"

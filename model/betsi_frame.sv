@@ -111,7 +111,7 @@ module betsi_frame;
         channel_i_cal = i_cal * (1.0 + sigma_i_cal * gaussian());
         channel_cmp_offset = cmp_offset + sigma_cmp_offset * gaussian();
 
-        driver.run(1e-9, 50e-12, 100, code, gain, t_int, cal_time, ok);
+        driver.run(1e-9, 0.0, 100, code, gain, t_int, cal_time, ok);
         if (!ok) $fatal(1, "row %0d, column %0d: the sequence did not complete", row, column);
         index = row * COLUMNS + column;
         gains[index] = gain;

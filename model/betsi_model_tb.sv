@@ -26,11 +26,14 @@ module betsi_model_tb;
 
   // run options, with the channel bench's values as defaults
   real i_signal = 1e-9;
-  real i_light = 50e-12;
+  real i_light = 0.0;
   real cf_skew = 0.0;
   int  cycles = 100;
 
-  always @* c_fixed_skewed = c_fixed * (1.0 + 0.01 * cf_skew);
+  // Skew the fixed capacitor as the transistor benches do: by cf_skew percent of 71.2 fF, its
+  // extracted value at tt (cfix in the bench fixture), at every corner
+  localparam real C_SKEW_BASE = 71.2e-15;
+  always @* c_fixed_skewed = c_fixed + 0.01 * cf_skew * C_SKEW_BASE;
 
   // clock rising at whole cycles
   initial begin

@@ -70,7 +70,7 @@ module betsi_sequence (
     t_int = 0.0;
     cal_time = 0.0;
 
-    // enable with the light allowed during calibration
+    // enable, in the dark unless light during calibration is asked for
     en = 1'b0;
     integrate = 1'b0;
     i_photo = i_light;

@@ -27,4 +27,12 @@ module betsi_ctrl_cosim (
       .cal_done (outs[0])
   );
 
+  // Report each phase to the simulator's log, which the make targets show as progress
+  always @(posedge outs[12]) $display("betsi: %0.1f us: bias on, calibration started", $realtime / 1e3);
+  always @(negedge outs[6]) if (outs[12] && !outs[0])
+      $display("betsi: %0.1f us: trial at code %0d compared", $realtime / 1e3, outs[5:1]);
+  always @(posedge outs[0]) $display("betsi: %0.1f us: calibration done, code %0d", $realtime / 1e3, outs[5:1]);
+  always @(negedge outs[9]) if (outs[0]) $display("betsi: %0.1f us: integration started", $realtime / 1e3);
+  always @(negedge outs[8]) if (outs[0]) $display("betsi: %0.1f us: integration ended", $realtime / 1e3);
+
 endmodule

@@ -96,4 +96,33 @@ test model-3.1 {frame with an unknown sigma fails} -body {
     expect_failure [run_driver run_frame.tcl $typical $path --out $out]
 } -result {}
 
+test model-4.1 {VREF window of the typical parameters holds the fixture's VREF} -body {
+    set result [run_driver vref_window.tcl $typical --out $out --from 0.301 --to 0.313 --step 0.003]
+    set problems {}
+    if {[dict get $result code] != 0} {
+        lappend problems "exit code [dict get $result code]"
+    }
+    if {![regexp -line {^vref 0\.3070 V: worst \S+ % .*model_tt/0:11 } [dict get $result stdout]]} {
+        lappend problems "no code 11 at 0.307 V and cf_skew 0"
+    }
+    if {![regexp -line {^within 1\.5 % from (\S+) to (\S+) V$} [dict get $result stdout] -> low high]
+            || $low > 0.307 || $high < 0.307} {
+        lappend problems "0.307 V not inside the window"
+    }
+    set problems
+} -result {}
+
+test model-4.2 {a limit that no VREF meets fails} -body {
+    expect_failure [run_driver vref_window.tcl $typical --out $out --from 0.305 --to 0.309 --step 0.002 --limit 0.01]
+} -result {}
+
+test model-4.3 {parameters without vref fail} -body {
+    set path [params_with novref.params vref {}]
+    expect_failure [run_driver vref_window.tcl $path --out $out]
+} -result {}
+
+test model-4.4 {a step of zero fails} -body {
+    expect_failure [run_driver vref_window.tcl $typical --out $out --step 0]
+} -result {}
+
 cleanupTests

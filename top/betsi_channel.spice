@@ -19,7 +19,7 @@ xls_trim1   trim1_lv   trim1   trim_b1   vdd vlogic vss lvlup
 xls_trim0   trim0_lv   trim0   trim_b0   vdd vlogic vss lvlup
 
 * bias
-xbias ibias bias_en bias_en_b vbp vbn vbc vdd vss bias
+xbias ibias bias_en bias_en_b vbp vbn vbc ibias_on vdd vss bias
 
 * integrator, CDS and column buffer
 xcore inn vcm octa rst rst_b trim4 trim3 trim2 trim1 trim0
@@ -28,7 +28,7 @@ xcds octa vclamp clamp clamp_b sample_b vbn x hold vdd vss cds
 xbuf hold out vbp vbc vdd vss colbuf
 
 * calibration source, parked on VCM when off
-xcal iref inn vcm cal_on cal_on_b vdd vss cal_isrc
+xcal iref inn vcm cal_on cal_on_b ibias_on vdd vss cal_isrc
 
 * comparator against VREF
 xcmp out vref strobe strobe_b vbp vbc cmp_en cmp_en_b cmp vdd vlogic vss comparator

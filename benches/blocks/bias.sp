@@ -5,7 +5,7 @@ vvdd vdd 0 {vdd}
 ibias vdd ibias 1u
 ven en 0 {vdd}
 venb en_b 0 0
-xbias ibias en en_b vbp vbn vbc vdd 0 bias
+xbias ibias en en_b vbp vbn vbc vdd vdd 0 bias
 
 * unit loads: a PMOS source at vbp, an NMOS sink at vbn, a cascoded PMOS source
 vp p 0 1.8

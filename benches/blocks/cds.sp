@@ -26,7 +26,7 @@ cw_hold hold 0 3f
 
 * column buffer as the load on hold
 ibias vdd ibias 1u
-xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+xbias ibias vdd 0 vbp vbn vbc vdd vdd 0 bias
 xbuf hold out vbp vbc vdd 0 colbuf
 ccol out 0 1p
 

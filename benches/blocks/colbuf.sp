@@ -3,7 +3,7 @@ BETSI column buffer, gain and levels
 .param vdd=3.3
 vvdd vdd 0 {vdd}
 ibias vdd ibias 1u
-xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+xbias ibias vdd 0 vbp vbn vbc vdd vdd 0 bias
 
 * hold level swept over the CDS swing, OUT on its column line
 vin in 0 1.5

@@ -13,7 +13,7 @@ vcmp_lv vlogic_cmp 0 {vlogic}
 * bias from a 1 uA bench current
 iref vdd ibias 1u
 rref vdd ibias 1g
-xbias ibias bias_en bias_en_b vbp vbn vbc vdd 0 bias
+xbias ibias bias_en bias_en_b vbp vbn vbc vdd vdd 0 bias
 vbias_en bias_en_in 0 {vlogic}
 xbuf_bias bias_en_lv bias_en_in vlogic 0 sg13g2_buf_1
 xup_bias bias_en_lv bias_en bias_en_b vdd vlogic 0 lvlup
@@ -35,7 +35,7 @@ xup_strobe strobe_lv strobe strobe_b vdd vlogic 0 lvlup
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 cvref vref 0 10p
-.param vref=0.293
+.param vref=0.307
 
 * Step hold 0.1 us after each strobe falls, so OUT settles for 0.9 us on its column
 * line before the next strobe. Trials 0 to 13 pair each small input with a previous

@@ -4,7 +4,7 @@ BETSI CTIA core, feedback capacitance at the nominal code
 vvdd vdd 0 {vdd}
 vvlogic vlogic 0 {vlogic}
 ibias vdd ibias 1u
-xbias ibias vdd 0 vbp vbn vbc vdd 0 bias
+xbias ibias vdd 0 vbp vbn vbc vdd vdd 0 bias
 vvcm vcm_src 0 1.8
 rvcm vcm_src vcm 1k
 cvcm vcm 0 10p

@@ -1,11 +1,10 @@
 * BETSI bench fixture
 
-* Supplies with their source resistance. The transients start with the supplies, the bias
-* lines and the calibration source's gate and pin near their levels and every other node at
-* zero: with fewer nodes preset, ngspice stalled early in 2 to 13 of 39 runs. The source's
-* power-up from zero is shown by cal_isrc_block.
+* Supplies with their source resistance. The transients start with the supplies and the bias
+* lines near their levels and every other node at zero, the calibration source included, so
+* EN 2.5 us after VDD is the source's power-up. With fewer nodes preset, an earlier design
+* stalled early in 2 to 13 of 39 runs.
 .ic v(vdd)={vdd} v(vlogic)={vlogic} v(xchan.vbp)={vdd-1.1} v(xchan.vbc)={vdd-1.4}
-+ v(xchan.xcal.g)={vdd-0.95} v(iref)={vdd-1.65}
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
@@ -17,16 +16,17 @@ cvlogic vlogic 0 1n
 ibias vdd ibias 1u
 rbias_out vdd ibias 1g
 
-* calibration reference, 40 nA drawn to ground, flowing whenever VDD is up
-iiref iref 0 40n
+* calibration reference, 40 nA drawn to ground, flowing whenever VDD is up. It rises with
+* the supply over the first microsecond, as a reference that powers up with VDD does; drawn
+* at full current from the first instant, it stalled ngspice 0.2 us in at tt.
+iiref iref 0 dc 40n pwl(0 0 1u 40n)
 riref_out iref 0 1t
 ciref iref 0 1p
 
-* VREF sits half a trim step (14.5 mV) above VCLAMP - 1.2 V / g_sf, less the sample pedestal
-* at the compare (8.5 mV), and is then centred on the codes that the channel measures: at
-* 0.305 V the three skews at tt ended 0.4 to 1.6 % low, so it was lowered by 1 % of the step.
-* It is one value at every corner.
-.param vref=0.293
+* VREF is one value at every corner, placed by the model in the dark. Fed with each corner's
+* block runs, the model ends within 1.5 % at all five corners and three skews from 0.304 to
+* 0.311 V, and 0.307 V sits in the middle, which also leaves room for light during calibration.
+.param vref=0.307
 
 * reference voltages from buffered sources
 vvcm vcm_src 0 1.8
