@@ -58,6 +58,12 @@ ilight vdd inn pwl(0 {cal_light} 127u {cal_light} 128u 0 148u 0 150u {isig} 266u
 .meas tran t_sample when v(xchan.xcds.gate)='vdd/2' fall=1 td=150u
 .meas tran t_int_us param='(t_sample-t_clamp)*1e6'
 .meas tran out_signal find v(out) at=264u
+
+* OUT after the sample switch opens at 259.0 us, against its level 5 us later
+.meas tran out_at_0u2 find v(out) at=259.2u
+.meas tran out_at_0u5 find v(out) at=259.5u
+.meas tran out_settle_200ns_mv param='abs(out_at_0u2-out_signal)*1e3'
+.meas tran out_settle_500ns_mv param='abs(out_at_0u5-out_signal)*1e3'
 .meas tran out_dark find v(out) at=398u
 
 * gain per 1 ms at OUT, against 10 mV/pA

@@ -55,9 +55,10 @@ rdc octa inn 100g noisy=0
 rx x vclamp 10g noisy=0
 
 * Help the operating point of a loop closed by 100 GOhm at the slow corners. A 1 POhm shunt
-* on every node (2 fA from inn) lets gmin stepping reach it at ss_cold.
+* on every node (2 fA from inn) lets gmin stepping reach it at ss_cold. Since the bias cell
+* gained its always-on tap, ss_cold also needs the bias lines set near their levels.
 .option rshunt=1e15
-.nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5
+.nodeset v(octa)=1.8 v(inn)=1.8 v(x)=1.5 v(hold)=1.5 v(ibias)=0.8 v(vbn)=0.8 v(vbp)={vdd-1.1} v(vbc)={vdd-1.4}
 * 300 Newton iterations are enough at every corner; 5000 only lengthened the Newton runs
 * that failed before gmin stepping found the point.
 .option itl1=300 gmin=1e-15
