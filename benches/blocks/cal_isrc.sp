@@ -45,10 +45,11 @@ vcell vdd vdd_cell 0
 vtap ibias_on_cell ibias_on 0
 xcal iref inn dump on on_b ibias_on_cell vdd_cell 0 cal_isrc
 
-* Resolve currents 100 times finer than the default, since the pin stage and the follower
-* run on tens of nA. With the default, ngspice stalled on vdd within the first microsecond
-* of the ramp in some runs with 0.2 pF on the pin.
-.option abstol=1e-14
+* Resolve currents ten times finer than the default, since the pin stage and the follower
+* run on tens of nA. Before the stacks carried their strap wiring, the default stalled on vdd
+* within the first microsecond of the ramp in some runs with 0.2 pF on the pin; with it,
+* 1e-14 stalled once (tt, 0.2 pF, from power-up), and 1e-13 and the default ran all 20.
+.option abstol=1e-13
 
 .control
 save i(vinn) i(vcell) i(vtap) v(vdd) v(iref) v(en) v(xcal.g) v(xcal.d) v(xcal.c)

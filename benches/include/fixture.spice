@@ -1,15 +1,10 @@
 * BETSI bench fixture
 
 * Supplies with their source resistance. The transients start with the supplies and the bias
-* lines near their levels and the calibration source's gate, pin and every other node at zero,
-* so EN 2.5 us after VDD is the source's power-up; with fewer nodes preset, an earlier design
-* stalled early in 2 to 13 of 39 runs. The inner nodes of the source's two stacks start at
-* VDD, where a rising supply leaves them while the gate is low. Started at zero, they charged
-* one device at a time from the top, and ngspice stalled in 5 of 23 starts.
+* lines near their levels and every other node at zero, the calibration source included, so
+* EN 2.5 us after VDD is the source's power-up. With fewer nodes preset, an earlier design
+* stalled early in 2 to 13 of 39 runs.
 .ic v(vdd)={vdd} v(vlogic)={vlogic} v(xchan.vbp)={vdd-1.1} v(xchan.vbc)={vdd-1.4}
-.ic v(xchan.xcal.rs1)={vdd} v(xchan.xcal.rs2)={vdd} v(xchan.xcal.rs3)={vdd} v(xchan.xcal.rs4)={vdd} v(xchan.xcal.rs5)={vdd} v(xchan.xcal.rs6)={vdd} v(xchan.xcal.rs7)={vdd} v(xchan.xcal.rs8)={vdd} v(xchan.xcal.rs9)={vdd} v(xchan.xcal.rs10)={vdd} v(xchan.xcal.rs11)={vdd} v(xchan.xcal.rs12)={vdd}
-+ v(xchan.xcal.os1)={vdd} v(xchan.xcal.os2)={vdd} v(xchan.xcal.os3)={vdd} v(xchan.xcal.os4)={vdd} v(xchan.xcal.os5)={vdd} v(xchan.xcal.os6)={vdd} v(xchan.xcal.os7)={vdd} v(xchan.xcal.os8)={vdd} v(xchan.xcal.os9)={vdd} v(xchan.xcal.os10)={vdd} v(xchan.xcal.os11)={vdd} v(xchan.xcal.os12)={vdd}
-+ v(xchan.xcal.rc)={vdd} v(xchan.xcal.oc)={vdd}
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
