@@ -107,7 +107,7 @@ ven en 0 {vdd}
 venb en_b 0 0
 vstrobe strobe 0 0
 vstrobeb strobe_b 0 {vdd}
-.param vref=0.307
+.param vref=0.303
 vvref vref 0 {vref}
 vhold hold 0 {vref}
 ibias vdd ibias 1u

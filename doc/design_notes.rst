@@ -526,3 +526,218 @@ CPU-minutes), and every row's figure stayed as it was. What remains is the rows'
 and ``power`` need one whole channel each at their corners, and each whole-channel run spends
 most of its time on the level shifters' edges. A whole run stays near or over its 100
 CPU-minutes, depending on the machine's state, and the item stays on the pending list.
+
+Calibration source and the reference pin's capacitance
+------------------------------------------------------
+
+The first calibration source drove its mirror gates with a follower from the reference drain,
+which was the ``iref`` pin itself. The pin was therefore the follower loop's dominant pole
+(its capacitance over the mirror's 0.28 uS), and the loop worked only near the bench's 1 pF.
+With 3 pF on the pin the first trial took 49.1 nA at tt, 22.8 % high, and with 0.2 pF the
+current rang through the whole search. A pad, a probe or a reference line shared by a column
+is 2 to 10 pF.
+
+The pin now sits at the source of an NMOS common-gate device (MCG) whose gate is driven by a
+regulating amplifier (MA, gate on the pin) loaded by a stack of two NMOS diodes, so the loop
+gain is the ratio gm(MA) / (gm(diode) / 2), 3.4 to 3.8 over the corners. The pin settles with
+C_pin / (4.5 gm(MCG)), and at DC the stack carries exactly IREF whatever the regulator does. A
+plain common-gate input would have settled 10 pF in 6.5 to 7.7 us a time constant, and a
+high-gain regulator compensated for 10 pF would have crossed near 12 kHz. The reference drain
+``d`` carries a 1 pF MIM, which is now the follower loop's dominant pole. The pin stage runs
+from ``ibias_on``, a tap of IBIAS ahead of the bias cell's enable (0.28 uA), mirrored twice
+into the regulator, so it is biased whenever VDD is up. The pin then sits one VGS above ground,
+0.49 to 0.66 V (``cal_isrc_block``).
+
+Three failures were met on the way, each in ``cal_isrc_block``:
+
+- Without a start-up path, 10 pF from power-up left the first trial 1.35 % high at ss_cold
+  and 1.29 % at ss_hot. The pin could charge only through the stack, at most about 0.5 uA,
+  because ``g`` cannot fall below ``d`` plus the follower's VSG while ``d`` sits at the pin. A
+  small NMOS (MU, gate on the regulator's output ``c``) now pulls ``g`` down and feeds the pin
+  from the follower's load while ``d`` is low; it is off in use (c - d at most 0.25 V).
+- The first diode stack (1.5 times the width ratio) gave a loop gain of 2.87 at ss_hot, under
+  the 3 that 10 pF needs; at 1.25 times the gain is 3.4 to 3.8, for 4 to 5 deg of the pin
+  loop's margin at 0.2 pF.
+- ngspice stalled on ``vdd`` in the first microsecond of the block bench's supply ramp when the
+  full IBIAS flowed from zero supply, which lifted the diode node above the supply. IBIAS now
+  rises with VDD in that bench, and the bench resolves currents at 0.1 pA (abstol).
+
+With the source started from zero, ``channel`` then stopped with 'timestep too small' (cause
+unrecorded) 0.1 to 0.3 us into 3 of its 23 runs of the first clean-clone sign-off run of the new
+source (9cb9e26), ``pretrim`` in 2 of its 15 and ``inl`` in 1 of its 5. Decks of the first 6 us
+of each channel run reproduced every stop and found more among the mismatch samples (5 to 8 of
+23, depending on the start). At every stop the middle nodes of the two 4 x 10 um stacks (rs7
+and os7, or their neighbours) were accelerating at the last accepted point: started at zero
+under a supply that is already up, each stack charges one device at a time from the top, and a
+node whose devices are cut off holds only a few fF of junction and overlap, against about
+120 fF once the channel below it has formed (``cal_isrc`` at tt, from an AC injection into
+rs7). What did not help, on the 23 starts or on the three that stopped at sign-off: another
+chgtol (1e-14, 1.5e-14, 3e-14, 1e-13), xtrtol (3, 5), KLU, reltol, vntol, trapezoidal
+integration, a dense set of
+breakpoints, IREF ramped over 1 us, the supplies ramped over 1, 2.5 or 5 us, no start-up
+device, or the MIM as an ideal capacitor or split in two; backward Euler ran through but took
+2.8 times the CPU time. The source's first design stopped in 4 of the same starts once its gate
+and pin were no longer preset. Starting the stacks' inner nodes at VDD ran through, but with the
+gate and ``d`` at zero the charged stacks dumped into ``d``, which then slewed back at IREF over
+1 pF (40 mV/us) and was still 0.5 V high at the first trial: codes 15 and 8 where 20 and 6 were
+due (the clean-clone run of that start, fadaa73, was stopped once its channel runs had shown
+this).
+
+The stacks' inner nodes now carry their estimated strap wiring, 5 fF each, which the first
+schematic left out: the straps of the interleaved stacks run beside the gate line, and an
+extraction of the drawn cell will replace the estimate. It is 4 % of the node once the stack
+conducts. With it no start stopped in the 23 channel starts, nor with chgtol at 1e-14 or
+3e-14 or xtrtol at 5 (69 more), nor in the 20 starts of ``pretrim`` and ``inl``; 2 and 3 fF
+still stopped 8 and 4 of 23. The pin loop's margin is unchanged and the follower loop's rose by
+0.4 to 0.6 deg (``cal_isrc_loops`` at each corner). The MIM on ``d`` stays on ground: to VDD
+it let ``d`` rise with the supply ramp of ``cal_isrc_block``, and from power-up with 0.2 pF the
+first trial was 73 % off at ss_cold.
+
+Summing-node leakage read as 3 pA
+---------------------------------
+
+A DC bench of the core alone read 2.94 pA sourced into ``inn`` at tt and 3.17 pA at ss_hot,
+flat over the output and nearly flat over temperature, where the first cut had read -0.18 pA.
+No current flows. Each of the 61 MIM units on ``inn`` has a 55 mOhm series resistor in the
+kit's model, about 1.1 kS in all on the node, and with ``inn`` at 1.8 V the rounding of those
+terms moves the probe's current in steps of about 0.1 pA. A deck with the kit's units alone
+read 0, 0.11, 0.51 and 2.71 pA for 2, 10, 30 and 61 units, and with the series resistor at
+1 Ohm the core read -0.055 pA. The first cut's single array instance had one resistor, hence
+its smaller error. The leakage bench (``ctia_core_leak``) therefore puts its ground at VCM, so
+``inn`` sits at 0 V. The real leakage is the reset PMOS's drain junction, a p+ diffusion on
+``inn`` in an n-well at VDD, plus its gate-induced leakage at the fast corners (gate parked at
+3.6 V): 0.23 pA at ff_hot and 0.11 pA at ss_hot, a few fA at the cold corners, and nothing from
+the input pair, whose gate current the kit's model does not include. A reset PMOS half as wide
+would halve it, for twice the PMOS share of the switch's resistance; at a quarter of the
+photodiode's dark current at 85 C it is left as it is.
+
+Trim step of 2 fF
+-----------------
+
+The specification's array has a 2 fF step. The array's unit is the kit's smallest MIM, 1.14 um
+on a side, which is 2.15 fF in the kit's model before any wiring and 2.45 fF with its drawn
+wiring (``ctia_core_caps``, extracted, tt), so no single unit gives 2 fF. What was tried, in a
+deck with the kit's model at its three capacitor corners (not kept):
+
+- Two MIMs in series for each unit. Two 1.6 um squares give 2.05 fF at typical (1.86 and 2.24 fF
+  at the capacitor corners), and two of about 1.45 um would give 2.0 fF with the present
+  wiring. Each unit then has a node between its two MIMs with no DC path, whose charge is set in
+  fabrication and which ngspice can only hold with a shunt, and the node's own capacitance to
+  the grounded shield (the lower MIM's plate and its via, a few tenths of a fF) changes the
+  unit by several percent at each corner. The trim array would hold 62 MIMs in place of 31,
+  each over twice the area of today's unit, and its common-centroid placement would have to be
+  drawn again.
+- A unit of a smaller MIM is below the kit's minimum side, and a unit whose wiring is part of
+  its value adds to the 2.15 fF instead of taking from it.
+
+The array therefore keeps its 2.45 fF step, five bits of 2.45, 4.90, 9.55, 19.10 and
+37.96 fF (73.96 fF in all), beside a fixed 71.2 fF (30 units), so code 12 gives 99.9 fF at tt
+(``ctia_core_caps``, extracted). The larger step widens the rounding from +-1.03 % of the gain
+to +-1.26 % at tt, +-1.36 % at the slow capacitor corner and +-1.16 % at the fast one, where the
+step scales with the MIM and the target capacitance does not. With the search centred
+(Search centred in the dark, below) that leaves 0.14 to 0.34 % of the 1.5 % stretch limit for
+every other systematic term. The searches end on codes 3 to 4 at the slow corners with +15 %
+and 19 to 20 at the fast corners with -15 % (``channel``), so the array keeps three codes in
+hand at its low end and eleven at its high end.
+
+Search centred in the dark
+--------------------------
+
+VREF had been centred on the codes that ``channel`` gave at tt with the three skews, under the
+50 pA of light that the search then saw. At ss_cold with the fixed capacitor nominal the search
+ended on code 7 at +2.19 %, where code 8 gives about -0.4 %, and 14 of the 15 corner and skew
+points read positive. In the dark, the normal case at enable, every trial takes 0.5 fC less of
+the 120 fC reference, so the same VREF reads 0.42 % higher.
+
+The search keeps a bit while the held trial step is larger than VCLAMP - VREF, so it ends on the
+largest code whose feedback capacitance lies below a threshold, and it rounds to the nearest
+code when that threshold lies half a step above the capacitance that gives 10 mV/pA in
+integration. The table gives the threshold's place at each corner and the terms that set it,
+from the model's equations (Real-number model, Equations) with the parameters that the model
+bench measured in the clean-clone run of 26262dc, at VREF = 0.303 V, in the dark and with the
+fixed capacitor nominal. Each term is the threshold's move when that term alone is taken out; it
+was computed by a short script that was not kept.
+
+.. list-table:: Threshold above the ideal feedback capacitance, % of it
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Half step
+     - Sample pedestal
+     - Clamp pedestal
+     - OTA input in integration
+     - VREF and the rest
+   * - tt
+     - 1.26
+     - 1.26
+     - 0.78
+     - -0.31
+     - 0.45
+     - 0.34
+   * - ss_cold
+     - 1.13
+     - 1.36
+     - 0.59
+     - -0.27
+     - 0.47
+     - 0.34
+   * - ss_hot
+     - 1.20
+     - 1.37
+     - 0.61
+     - -0.35
+     - 0.58
+     - 0.36
+   * - ff_cold
+     - 1.31
+     - 1.16
+     - 0.88
+     - -0.27
+     - 0.37
+     - 0.34
+   * - ff_hot
+     - 1.29
+     - 1.16
+     - 0.90
+     - -0.42
+     - 0.45
+     - 0.36
+
+The sample pedestal's share is its value at the compare level less its change over the
+integration's swing, and the OTA term is the input that the OTA needs while an integration's
+ramp lasts, which the settled calibration step does not see. Light during calibration would add
+0.42 % for 50 pA at every corner. No single term separates the slow and fast corners: the terms
+move by 0.3 % at most between corners and partly cancel, and the half step moves by 0.2 %,
+because the step is a MIM unit that follows the capacitor corner while the target does not. So
+the threshold sits 0.17 to 0.23 % of the capacitance below its centre at the slow corners and
+0.13 to 0.15 % above it at the fast ones when it is centred at tt, a sixth of a step either way.
+What put ss_cold on the far code was VREF centred on the codes that tt happened to give, under
+light: the ideal code there was 7.7. The model also skewed the fixed capacitor by its own
+corner's value, 8 % more than the benches' fixed 71.2 fF at the slow corners, so it could not
+place VREF for the skewed points; it now skews as the benches do.
+
+The attempts, each in the dark:
+
+1. VREF 0.303 V, the middle of the range that the model then gave (``signoff sim`` of
+   ``channel`` at the five corners and three skews on the tree before 9cb9e26). 14 of the 15
+   points were within 1.5 %; ss_hot with +15 % ended on code 3 at +1.82 %, where code 4 gives
+   -0.65 %.
+2. VREF 0.307 V, the middle of the range that the corrected model gave (0.304 to 0.311 V, from
+   ``model/vref_window.tcl``). In the clean-clone run of 26262dc every point was within 1.5 %
+   (worst -1.25 % at ff_hot, nominal), and ``gain_error_stretch`` was met, but ``model_match``
+   failed at ff_hot: the transistors ended on code 15 and the model on 14, 2.28 % apart.
+3. VREF 0.305 V (``signoff sim`` of ``channel`` at the points that had moved). ss_hot and
+   ss_cold with +15 % ended on code 4 (-0.65 and -0.63 %), but ff_cold, nominal, ended on code
+   15 on transistors where the model ends on 14, so ``model_match`` would fail there.
+
+On transistors the fast corners' nominal points change code about 2.5 mV of VREF lower than in
+the model (near 0.304 V at ff_cold and 0.306 V at ff_hot, against 0.3065 and 0.3085 V), so the
+model misses a term of about 0.2 % of the capacitance at the fast corners, and the gap between
+the slow corners' skewed points and the fast corners' nominal ones is narrower on transistors
+than the model's 0.304 to 0.311 V. VREF is therefore 0.303 V, where the model and the
+transistors agree at every corner (``model_match``, a locked row), and the stretch limit is
+missed at one point of fifteen (ss_hot, +15 %). What remains is the fast corners' missing model
+term, and the half step's move with the capacitor corner, which a half-unit capacitor parked
+during the search and switched in for integration would follow exactly.
+

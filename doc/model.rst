@@ -220,19 +220,40 @@ file the model gave these figures (``make model-typical``, and the driver with `
      - Gain error
    * - -15 %
      - 15
-     - 10.070 mV/pA
-     - +0.70 %
+     - 10.073 mV/pA
+     - +0.73 %
    * - 0
      - 11
-     - 9.953 mV/pA
-     - -0.47 %
+     - 9.956 mV/pA
+     - -0.44 %
    * - +15 %
      - 6
-     - 10.088 mV/pA
-     - +0.88 %
+     - 10.090 mV/pA
+     - +0.90 %
 
 Calibration ends 123.5 us after EN and T_int is 100.0 us. The transistors end on the same
 three codes at tt (``channel``).
+
+Placing VREF
+------------
+
+VREF is one value at every corner. ``model/vref_window.tcl`` runs the model with one parameter
+file for each corner at the three skews, for each VREF of a range, and prints the worst gain
+error at each VREF and the range over which every point stays within a limit (1.5 % unless
+``--limit`` is given):
+
+.. code-block:: text
+
+   tclsh model/vref_window.tcl PARAMS ... --out FOLDER [--from V] [--to V] [--step V] [--limit PCT] [--light A]
+
+``make vref-window`` feeds it the parameter files of the five corners from the last whole
+sign-off run. Fed with the model bench's files of the tree before VREF moved (``signoff sim``
+of ``model`` at each corner, in the dark), it gave 0.304 to 0.311 V within 1.5 %. On
+transistors the fast corners' nominal points change code about 2.5 mV lower than in the model,
+so in that range the model and the transistors ended one code apart at ff_cold or ff_hot, and
+VREF is 0.303 V, where they agree at every corner (Design notes, Search centred in the dark).
+With ``--light`` the script shows how light during calibration moves the range: 50 pA moves it
+as about 5 mV of VREF would.
 
 Against the transistors
 -----------------------

@@ -97,17 +97,17 @@ test model-3.1 {frame with an unknown sigma fails} -body {
 } -result {}
 
 test model-4.1 {VREF window of the typical parameters holds the fixture's VREF} -body {
-    set result [run_driver vref_window.tcl $typical --out $out --from 0.301 --to 0.313 --step 0.003]
+    set result [run_driver vref_window.tcl $typical --out $out --from 0.300 --to 0.312 --step 0.003]
     set problems {}
     if {[dict get $result code] != 0} {
         lappend problems "exit code [dict get $result code]"
     }
-    if {![regexp -line {^vref 0\.3070 V: worst \S+ % .*model_tt/0:11 } [dict get $result stdout]]} {
-        lappend problems "no code 11 at 0.307 V and cf_skew 0"
+    if {![regexp -line {^vref 0\.3030 V: worst \S+ % .*model_tt/0:11 } [dict get $result stdout]]} {
+        lappend problems "no code 11 at 0.303 V and cf_skew 0"
     }
     if {![regexp -line {^within 1\.5 % from (\S+) to (\S+) V$} [dict get $result stdout] -> low high]
-            || $low > 0.307 || $high < 0.307} {
-        lappend problems "0.307 V not inside the window"
+            || $low > 0.303 || $high < 0.303} {
+        lappend problems "0.303 V not inside the window"
     }
     set problems
 } -result {}

@@ -35,7 +35,7 @@ xup_strobe strobe_lv strobe strobe_b vdd vlogic 0 lvlup
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 cvref vref 0 10p
-.param vref=0.307
+.param vref=0.303
 
 * Step hold 0.1 us after each strobe falls, so OUT settles for 0.9 us on its column
 * line before the next strobe. Trials 0 to 13 pair each small input with a previous

@@ -21,10 +21,12 @@ iiref iref 0 40n
 riref_out iref 0 1t
 ciref iref 0 1p
 
-* VREF is one value at every corner, placed by the model in the dark. Fed with each corner's
-* block runs, the model ends within 1.5 % at all five corners and three skews from 0.304 to
-* 0.311 V, and 0.307 V sits in the middle, which also leaves room for light during calibration.
-.param vref=0.307
+* VREF is one value at every corner, placed in the dark. Fed with each corner's block runs,
+* the model rounds every corner and skew to within 1.5 % from 0.304 to 0.311 V, but there the
+* transistors and the model end one code apart at ff_cold or ff_hot with the capacitor nominal,
+* whose codes change near 0.304 and 0.306 V on transistors and 0.3065 and 0.3085 V on the
+* model. At 0.303 V they agree at every corner, and ss_hot with +15 % ends one code low.
+.param vref=0.303
 
 * reference voltages from buffered sources
 vvcm vcm_src 0 1.8
