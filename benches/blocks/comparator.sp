@@ -1,8 +1,9 @@
 BETSI comparator block bench, decisions in both orders
 
 * The operating point at ss_cold needs more than the default 100 Newton iterations before
-* gmin stepping takes over; 5000 only spent seconds on attempts that failed.
-.option itl1=300
+* gmin stepping takes over. 300 were enough with VREF at 0.293 and 0.307 V but failed at ss_cold
+* with 0.303 V, where 5000 find it.
+.option itl1=5000
 
 * supply the comparator from its own sources
 vdd vdd 0 {vdd}
