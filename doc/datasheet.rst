@@ -43,10 +43,11 @@ Pins and supplies
      - 1 uA, pushed in
      - bias reference; every bias current is mirrored from it
    * - ``iref``
-     - 40 nA, drawn out, pin at 1.2 to 2.2 V
-     - calibration reference; it must flow whenever VDD is up
+     - 40 nA, drawn out; the pin sits at 0.49 to 0.66 V and takes 0.2 to 10 pF
+     - calibration reference; it must flow whenever VDD is up, from a sink that complies down
+       to 0.45 V
    * - ``vcm``, ``vclamp``, ``vref``
-     - 1.8 V, 1.5 V, 0.293 V
+     - 1.8 V, 1.5 V, 0.303 V
      - summing-node level, CDS clamp level, comparator reference
    * - ``inn``
      -
@@ -159,9 +160,20 @@ A bit is kept when the held step lies below VREF, that is when the feedback capa
 still too small. The trim code moves only while reset is closed. Calibration ends 122 cycles
 after the synchronised EN, when ``cal_done`` rises (123.5 us after EN at 1 MHz).
 
-Keep the excitation off and the photodiode current at or below 50 pA from EN until ``cal_done``
-rises, because the photocurrent adds to the reference charge during the search. IREF must flow
-whenever VDD is up; EN may then come as soon as 2.5 us after VDD.
+Keep the excitation off and the photodiode current at or below 20 pA from EN until ``cal_done``
+rises. The photocurrent adds to the 120 fC reference charge during each trial (10 us from the
+clamp opening to the sample), so each pA moves the search's threshold as a gain 0.0083 % lower
+would. The search is centred for the dark. Light moves the threshold as about 0.1 mV of VREF a pA
+would, so 20 pA acts as VREF 2 mV higher. With VREF at 0.305 V in the dark, the points that
+then change code ended within 1.5 % (ff_cold nominal on code 15 at -1.20 %, ss_hot and
+ss_cold with +15 % on code 4 at -0.65 and -0.63 %; ``signoff sim`` of ``channel`` on the tree
+before 89e2c86). At the point that ends worst in the dark (ss_hot, +15 %), 20 pA of light
+during calibration moved the search from code 3 (+1.82 %) to code 4 (-0.65 %) (``make cal
+CORNER=ss_hot CF_SKEW=15 LIGHT=20e-12``, on 282f36f).
+
+IREF must flow whenever VDD is up, into a sink that complies down to 0.45 V, with 0.2 to 10 pF
+on the pin. The calibration source's pin stage is biased from IBIAS whether or not EN is high,
+so EN may come as soon as 2.5 us after VDD, and a new enable finds the reference settled.
 
 Integration
 ~~~~~~~~~~~
@@ -183,15 +195,15 @@ Performance
 
 The table gives every row of the specification and the project's own rows, with the worst value
 at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
-``.ci/run`` on commit 52285fd). The transistor benches simulate the core as extracted from its
+``.ci/run`` on commit 282f36f). The transistor benches simulate the core as extracted from its
 layout and the other blocks from their schematics with estimated wire loads; the gain error
 row's worst is over the three fixed-capacitor skews, and the mismatch row's over eight seeded
 samples at tt. The model and frame rows come from the real-number model fitted to block runs at
-the same corner.
+the same corner. Every figure below comes from the same run unless another is named.
 
 .. include:: results_table.rst
 
-The search ends at these codes (``channel``, same run):
+The search ends at these codes, calibrating in the dark (``channel``):
 
 .. list-table::
    :header-rows: 1
@@ -201,37 +213,216 @@ The search ends at these codes (``channel``, same run):
      - cf_skew 0
      - cf_skew +15 %
    * - tt
-     - 15, +0.75 %
-     - 11, -0.40 %
-     - 6, +0.96 %
+     - 15, +0.77 %
+     - 11, -0.39 %
+     - 6, +0.97 %
    * - ss_cold
-     - 12, +0.07 %
-     - 7, +2.19 %
-     - 3, +1.82 %
+     - 12, +0.08 %
+     - 8, -0.28 %
+     - 4, -0.63 %
    * - ss_hot
-     - 12, +0.03 %
-     - 7, +2.18 %
-     - 3, +1.81 %
+     - 12, +0.04 %
+     - 8, -0.30 %
+     - 3, +1.82 %
    * - ff_cold
-     - 19, +1.02 %
-     - 14, +1.12 %
-     - 9, +1.45 %
+     - 20, -1.03 %
+     - 14, +1.14 %
+     - 10, -0.83 %
    * - ff_hot
-     - 19, +0.99 %
-     - 14, +1.08 %
-     - 9, +1.40 %
+     - 19, +1.00 %
+     - 14, +1.09 %
+     - 10, -0.88 %
 
-The model ends on the same code as the transistors at every corner, and its calibrated gain
-differs from theirs by at most 0.16 % (``model``).
+The eight mismatch samples at tt all end on code 11, from -0.27 to -0.60 %. The model ends on
+the same code as the transistors at every corner, and its calibrated gain differs from theirs by
+at most 0.16 % (``model``). Codes 3 to 20 are used, so the array keeps three codes in hand at
+its low end and eleven at its high end.
 
-Power is 53.7 uW at tt during integration. The channel draws 52.71 uW from VDD and 1.1 nW from
-VLOGIC (the level shifters' inputs and the EN and INTEGRATE buffers, all static), with the logic
-in Icarus; the logic itself, synthesised onto the kit's cells and run on their transistors, draws
-1.01 uW over six cycles of its start-up count, which toggles more flip-flops than integration
-does, so this share is an upper bound (``power``). The core is 251.7 by 95.5 um (24,075 um2),
-and its OTA has a DC gain of at least 105 dB on the extracted layout (``signoff run
-signoff/core.toml``). The control logic is 152 cells in a 60.0 by 56.7 um core, routed with no
-violation (``flow``).
+Gain error budget
+~~~~~~~~~~~~~~~~~
+
+The search trims the CDS gain, the OTA's finite gain and the calibration current's window out,
+because the reference charge passes through all of them; what is left is the rounding to a code
+and the terms that differ between the calibration step and an integration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Term
+     - Size
+     - Measured by
+   * - Rounding to the nearest code, half a 2.45 fF step
+     - +-1.16 % (fast capacitors) to +-1.36 % (slow)
+     - ``ctia_core_caps`` (extracted), through the model's bit values at each corner
+   * - Threshold off its centre, one VREF for every corner
+     - -0.23 to +0.15 % of the capacitance
+     - the model's equations with the ``model`` bench's parameters (Design notes, Search
+       centred in the dark)
+   * - Sample and clamp pedestals, net, and the OTA's input during an integration
+     - 0.79 to 0.97 %, absorbed by VREF except its spread of 0.18 %
+     - ``model`` (``cds_in_loop``, ``ctia_core_block``)
+   * - Calibration current at the first trial
+     - at most 0.039 %
+     - ``cal_isrc_block`` (0.2 and 10 pF, from power-up and after an EN cycle)
+   * - Step still settling at the sample
+     - 0.65 to 1.03 mV at the CTIA output, 0.05 to 0.08 % of the step
+     - ``channel`` (settle_mv)
+   * - Comparator offset, preamplifier
+     - under 0.03 mV at ``hold``
+     - ``model`` (comparator preamplifier runs)
+   * - Light during calibration
+     - 0.0083 % a pA, 0.17 % at the 20 pA allowed
+     - the model's equations (Design notes, Search centred in the dark)
+   * - Device mismatch, at 3 sigma
+     - 0.58 to 0.72 % (mirror), 0.37 to 0.39 % (comparator and replica, 1.48 to 1.56 mV at
+       ``hold``), with the capacitor units' 0.67 % in the frame
+     - ``frame`` (sigmas of 40 mirrors and 16 comparators at each corner)
+
+The worst point of the fifteen is +1.82 % (ss_hot, +15 %), where the search ended one code low,
+and the eight mismatch samples at tt span -0.27 to -0.60 %. The frame's spread after
+calibration is 0.50 to 0.82 % rms (``frame``, model).
+
+Noise and power budgets
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The read noise is an estimate from .noise at each corner (``noise``), as noise_cds_mv (the CTIA's
+noise at OUT after the CDS weighting) and noise_plain_mv (the track-mode noise of ``hold``, its
+kT/C and the column follower's own).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CTIA through the CDS
+     - ``hold`` and follower
+     - Total
+   * - tt
+     - 0.51 mV
+     - 0.33 mV
+     - 0.61 mV
+   * - ss_cold
+     - 0.55 mV
+     - 0.31 mV
+     - 0.63 mV
+   * - ss_hot
+     - 0.53 mV
+     - 0.36 mV
+     - 0.65 mV
+   * - ff_cold
+     - 0.48 mV
+     - 0.32 mV
+     - 0.57 mV
+   * - ff_hot
+     - 0.52 mV
+     - 0.37 mV
+     - 0.64 mV
+
+The supply current of each block in integration comes from its operating point with each block
+on a probe of its own (``power_blocks``); the bias reference is drawn from VDD. The logic's
+share is from its synthesised cells on their transistors over six cycles of its start-up count,
+at tt only (``power``), an upper bound for integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (supply)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``ctia_core`` (VDD)
+     - 9.29 uA
+     - 9.20 uA
+     - 9.19 uA
+     - 9.39 uA
+     - 9.36 uA
+   * - ``colbuf`` (VDD)
+     - 2.98 uA
+     - 2.96 uA
+     - 2.97 uA
+     - 3.01 uA
+     - 3.02 uA
+   * - ``bias`` (VDD)
+     - 2.06 uA
+     - 2.04 uA
+     - 2.04 uA
+     - 2.08 uA
+     - 2.07 uA
+   * - ``cal_isrc`` (VDD), pin stage and follower
+     - 1.43 uA
+     - 1.43 uA
+     - 1.41 uA
+     - 1.44 uA
+     - 1.42 uA
+   * - IBIAS, drawn from VDD
+     - 1.00 uA
+     - 1.00 uA
+     - 1.00 uA
+     - 1.00 uA
+     - 1.00 uA
+   * - ``cds``, ``comparator`` (off) and the level shifters (VDD)
+     - under 0.01 uA
+     - under 0.01 uA
+     - under 0.01 uA
+     - under 0.01 uA
+     - under 0.01 uA
+   * - VDD in all
+     - 16.75 uA
+     - 16.62 uA
+     - 16.61 uA
+     - 16.92 uA
+     - 16.87 uA
+   * - VLOGIC, level shifters and comparator output
+     - 0.8 nA
+     - 0.05 nA
+     - 0.7 nA
+     - 2.5 nA
+     - 47 nA
+   * - Static power of the blocks
+     - 55.3 uW
+     - 49.9 uW
+     - 49.8 uW
+     - 60.9 uW
+     - 60.8 uW
+
+At tt the transient ``power`` bench gives 56.46 uW in integration: 55.44 uW from VDD and 1.2 nW
+from VLOGIC with the logic in Icarus, and 1.01 uW for the logic on its cells' transistors (about
+0.84 uA from VLOGIC). The power row is stated at tt, where it is 3.5 uW under its limit; at the
+fast corners, with VDD at 3.6 V, the blocks alone draw 60.9 uW.
+
+Signal range and timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Full-scale charge
+     - 140 fC, the 1.4 V linear swing at 10 mV/fC
+   * - Full-scale photocurrent
+     - 140 pA for 1 ms, 1.4 nA for 100 us (``inl`` integrates up to 1.42 nA over 100 us)
+   * - OUT after the sample switch opens
+     - within 0.52 mV of its held level 0.2 us later and within 0.07 mV 0.5 us later (``channel``,
+       worst at the fast corners); read OUT 0.5 us or more after the sample
+   * - Summing node leakage, reset open
+     - sourced into ``inn``: -0.003 pA (tt), -0.003 pA (ss_cold), +0.11 pA (ss_hot), +0.004 pA
+       (ff_cold), +0.23 pA (ff_hot), from the reset PMOS's drain junction (``ctia_core_leak``,
+       extracted core)
+   * - Calibration time
+     - 123.5 us after EN at every corner (``channel``)
+   * - Reference pin ``iref``
+     - 0.49 V (ff_hot) to 0.66 V (ss_cold), 0.2 to 10 pF; its regulated cascode has a phase margin
+       of at least 95.4 deg at 0.2 pF and the gate follower at least 63.8 deg
+       (``cal_isrc_loops``); a 1 % step of IREF overshoots by at most 4.0 % (``cal_isrc_block``)
+
+The core is 251.7 by 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the
+extracted layout (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by
+56.7 um core, routed with no violation (``flow``). The other blocks are not drawn yet, so the
+channel's area is not known.
 
 Curves
 ------
@@ -241,8 +432,9 @@ The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run
 .. figure:: search_trace.png
 
    Calibration at tt with the fixed capacitor nominal (``channel``, rerun with its waveforms
-   saved). Each step resets the integrator, integrates the 120 fC reference and compares the
-   held result with VREF; the trim code changes only in reset.
+   saved). Each step resets the integrator, integrates the 120 fC reference and compares OUT
+   with VREF as the comparator's replica follower gives it; the trim code changes only in
+   reset.
 
 .. figure:: gain_error.png
 
@@ -255,13 +447,14 @@ The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run
 
 .. figure:: noise.png
 
-   Output noise density in integration after the CDS weighting for T = 1 ms, from .noise
-   (``noise``). The track-mode noise of ``hold`` adds to the integral.
+   Output noise density in integration times the envelope of the CDS weighting for T = 1 ms,
+   from .noise (``noise``), which leaves out the weighting's nulls. The track-mode noise of
+   ``hold`` adds to the integral.
 
 .. figure:: loop.png
 
-   CTIA loop gain at ff_hot, the corner with the least phase margin, in reset and in
-   integration at codes 0 and 31 (``loop``).
+   CTIA loop gain and phase at ff_hot, the corner with the least phase margin, in reset and in
+   integration at codes 0 and 31, with each margin marked at its crossover (``loop``).
 
 .. figure:: frame.png
 
@@ -271,7 +464,7 @@ The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run
 
    The drawn core: the common-centroid array of 30 fixed and 31 trim units in its ring of
    dummies at the left, the OTA and its switches in the middle and the Miller capacitor at the
-   right (``make picture``).
+   right, with a 20 um scale bar (``make picture``).
 
 Model, frame and logic
 ----------------------
@@ -305,8 +498,13 @@ Limitations
   output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
   the track-mode noise of ``hold`` and the dark current's shot noise are added.
 - Only the core is drawn. The other blocks are simulated from their schematics with estimated
-  wire loads.
-- The stretch limits (1.5 % gain error and 0.5 mV noise) are missed.
-- The gain is trimmed at the level of the calibration step. Because the trim step is about
-  2.4 %, the gain after calibration lies within about half a step of 10 mV/pA, and where the
-  target falls near a code boundary, mismatch splits a frame between two codes.
+  wire loads, the calibration stacks' straps among them.
+- The stretch limits are missed: 1.82 % gain error at one point of fifteen (ss_hot, +15 %) and
+  0.65 mV of noise (ss_hot). The pending list gives the reasons.
+- The trim step is 2.45 fF, not 2 fF: the kit's smallest MIM is 2.15 fF before any wiring (Design
+  notes, Trim step of 2 fF). The gain after calibration therefore lies within about half a step
+  (1.16 to 1.36 %) of 10 mV/pA, and where the target falls near a code boundary, mismatch
+  splits a frame between two codes.
+- The channel bench starts the calibration source from zero with the supply already up. A
+  supply that rises within a few microseconds is covered by ``cal_isrc_block``, whose supply
+  ramps over 5 us; a slower rise has not been simulated.

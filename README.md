@@ -30,74 +30,86 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from the last whole sign-off run, `signoff run signoff/betsi.toml` as
-`make test` runs it in a clean clone (`.ci/run` on commit 52285fd), over the five corners tt,
+`make test` runs it in a clean clone (`.ci/run` on commit 282f36f), over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
 layout and every other block from its schematic; the model rows come from the real-number model
 fitted to block runs at the same corner. The worst value is given with where it occurred. The
 run leaves the whole table in `build/signoff/betsi/spec/table.md`, and the datasheet gives every
-row at every corner.
+row at every corner with the gain, noise and power budgets.
 
 | Row | Worst | Where | Limit | Status |
 |---|---|---|---|---|
-| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 2.19 % | ss_cold, 0 | 3 % | met at all 15 points |
-| Main function at typical (`channel`) | 0.40 % | tt, code 11 | 3 % | met |
-| Main function at every corner (`channel`, cf_skew 0) | 2.19 % | ss_cold | 3 % | met |
-| Gain error under mismatch (`channel`, 8 seeds) | 2.03 % | tt, sample 1 | 3 % | met |
+| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 1.82 % | ss_hot, +15 | 3 % | met at all 15 points |
+| Main function at typical (`channel`) | 0.39 % | tt, code 11 | 3 % | met |
+| Main function at every corner (`channel`, cf_skew 0) | 1.14 % | ff_cold | 3 % | met |
+| Gain error under mismatch (`channel`, 8 seeds) | 0.60 % | tt, sample 6 | 3 % | met |
+| Gain error, stretch | 1.82 % | ss_hot, +15 | 1.5 % | missed at 1 of 15 points (pending list) |
 | Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 53.7 uW | tt | 60 uW | met; 1.0 uW of it is the logic on its cells' transistors, an upper bound from its start-up count |
+| Power, both supplies (`power`) | 56.5 uW | tt | 60 uW | met; 1.0 uW of it is the logic on its cells' transistors, an upper bound from its start-up count |
 | Gain error before trim, code 12 (`pretrim`) | 20.3 % | ff_cold, -15 | reported | |
-| INL over 1.4 V (`inl`, eight held integrations) | 0.11 % | ff_cold | 0.5 % | met |
-| Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met |
+| INL over 1.4 V (`inl`, eight held integrations) | 0.10 % | ff_cold | 0.5 % | met |
+| Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met; stretch 0.5 mV missed (pending list) |
 | Phase margin in reset (`loop`) | 62.1 deg | ff_hot | 60 deg | met |
 | Phase margin in integration (`loop`) | 90.6 deg | ff_hot | 60 deg | met |
 | Model against transistors, calibrated gain (`model`) | 0.16 % | ss_hot | 1 % | met; same code as the transistors at every corner |
-| Gain spread over a 36 x 80 frame (`frame`, model) | 1.24 % | tt | 1.5 % | met |
+| Gain spread over a 36 x 80 frame (`frame`, model) | 0.82 % | ss_hot | 1.5 % | met |
 | Failed checks of the logic bench (`logic`) | 0 | | 0 | met |
 | Unknown outputs after reset (`logic`) | 0 | | 0 | met |
 | Routing violations (`flow`) | 0 | | 0 | met |
 | Setup and hold slack, slow and fast, 5 % derate (`flow`) | 249.4 ns, 0.103 ns | slow, fast | 0 ns | met |
-| Reference settled at the first trial (`cal_isrc_block`) | 0.073 % | ff_hot | 0.1 % | met |
+| Reference settled at the first trial, 0.2 and 10 pF on the pin, from power-up and after an EN cycle (`cal_isrc_block`) | 0.039 % | ss_hot, 10 pF, power-up | 0.1 % | met |
+| Pin loop's phase margin, 0.2 pF (`cal_isrc_loops`) | 95.4 deg | ff_cold | 60 deg | met |
+| Gate follower loop's phase margin (`cal_isrc_loops`) | 63.8 deg | ff_cold | 60 deg | met |
 | Wrong comparator decisions (`comparator_block`) | 0 | every corner | 0 | met |
+| Search at code 0 or 31 (`channel`) | 0 | every point | 0 | met |
+| Static power of the blocks in integration (`power_blocks`) | 55.3 uW at tt, 60.9 uW at ff_cold | | reported | |
+| Leakage into the summing node, reset open (`ctia_core_leak`, extracted core) | +0.23 pA | ff_hot | reported | |
 | OTA DC gain, extracted core (`ctia_core_gain`, `signoff/core.toml`) | 105 dB | ff_hot | 70 dB | met |
 
-The search ends at these codes, with these gain errors (`channel`, same run):
+The search ends at these codes, with these gain errors, calibrating in the dark (`channel`, same
+run):
 
 | Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
 |---|---|---|---|
-| tt | 15, +0.75 % | 11, -0.40 % | 6, +0.96 % |
-| ss_cold | 12, +0.07 % | 7, +2.19 % | 3, +1.82 % |
-| ss_hot | 12, +0.03 % | 7, +2.18 % | 3, +1.81 % |
-| ff_cold | 19, +1.02 % | 14, +1.12 % | 9, +1.45 % |
-| ff_hot | 19, +0.99 % | 14, +1.08 % | 9, +1.40 % |
+| tt | 15, +0.77 % | 11, -0.39 % | 6, +0.97 % |
+| ss_cold | 12, +0.08 % | 8, -0.28 % | 4, -0.63 % |
+| ss_hot | 12, +0.04 % | 8, -0.30 % | 3, +1.82 % |
+| ff_cold | 20, -1.03 % | 14, +1.14 % | 10, -0.83 % |
+| ff_hot | 19, +1.00 % | 14, +1.09 % | 10, -0.88 % |
 
-The worst point, 2.19 %, is within the 2.4 % that was aimed for. At tt and ss_cold the held step
-at the deciding trial lies within a millivolt of VREF, so the clamp and sample pedestals at the
-compare decide the code, and mismatch at tt splits a frame between codes 10 and 11; the model
-reproduces this (see the design notes). The step is settled to within 0.36 mV at the CTIA
-output 2 us after each last trial's sample (settle_mv, worst at ss_hot). The stretch rows
-(1.5 % and 0.5 mV) are missed. The power figure holds both supplies of the channel, with the
-logic in Icarus, and the logic's own supply from a run of its synthesised cells on the kit's
+VREF is 0.303 V at every corner, where the model and the transistors end on the same code at
+every corner. At 0.307 V every point was within the 1.5 % stretch limit, but the fast corners'
+nominal points then change code on transistors about 2.5 mV of VREF before they do in the model,
+and `model_match` failed at ff_hot; the three attempts are in the design notes (Search centred
+in the dark). The step is settled to within 1.03 mV at the CTIA output 2 us after each last
+trial's sample (settle_mv, worst at ff_cold), and OUT is within 0.07 mV of its held level 0.5 us
+after the sample switch opens. The power figure holds both supplies of the channel, with the logic
+in Icarus, and the logic's own supply from a run of its synthesised cells on the kit's
 transistors over six cycles of its start-up count, which toggles more than integration does
-(52.71 uW from VDD, 1.1 nW from VLOGIC in the channel, 1.01 uW for the logic).
+(55.44 uW from VDD, 1.2 nW from VLOGIC in the channel, 1.01 uW for the logic). The calibration
+source's pin stage, biased whenever VDD is up, draws about 0.8 uA of it.
 
 The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
 (`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
-The control logic is 152 cells in a core of 60.0 by 56.7 um (`flow`).
+The step is 2.45 fF, not the specification's 2 fF, because the kit's smallest MIM is 2.15 fF
+before any wiring (design notes, Trim step of 2 fF). The control logic is 152 cells in a core of
+60.0 by 56.7 um (`flow`). The other cells are not drawn yet, so the channel's area is not known.
 
-The last whole clean-clone run of `.ci/run` (e807a1a) took 20.2 minutes on 8 cores and 124.8
-CPU-minutes (user 123.5 min, system 1.3 min), with both configurations at SIGNOFF PASS and every
-figure as in the table above. CPU time on these machines changes with the machine's state more
-than with the work: on the same machine a copy of one `channel` deck took 71, 142 and 91
-CPU-seconds at three times of the day, the tree before these cuts (e5de68f) took 85.8 CPU-minutes
-when it ran alone and 136.0 when it ran beside 945b288, which does the same work as e807a1a and
-took 133.8, and the same tree took 119.6 and 67.7 on two other machines. The run is therefore over
-the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes whenever the machine
-is slow, and the item stands on the pending list; on 2 cores it would take about 40 to 70 minutes
-(an estimate: the CPU time over two cores). In a timed `make test` of e5de68f (81.8 CPU-minutes),
-the 23 `channel` runs took 34 of them, the model 9.5, `frame` and its rerun under the mirror fault
-11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and `power` 3.5. Each whole-channel run
-spends most of its time on the level shifters' edges (design notes, CPU time of a sign-off run).
+The last whole clean-clone run of `.ci/run` (282f36f) took 18.8 minutes on 8 cores and 114.5
+CPU-minutes (user 113.3 min, system 1.2 min), with both configurations at SIGNOFF PASS, the own
+tests at 103 passed and the logic bench at 4196 passed. The tree one commit before it (89e2c86,
+whose figures are the same but for the comparator bench, which failed there at ss_cold) took
+114.8, and 26262dc, with VREF at 0.307 V, 100.5. CPU time on these machines changes with the
+machine's state more than with the work: on one machine a copy of one `channel` deck took 71, 142
+and 91 CPU-seconds at three times of the day, and one earlier tree took 85.8 CPU-minutes alone and
+136.0 beside another run. The run is therefore over the 100 CPU-minutes that keep a 2-core machine
+well inside CI's 120 minutes, and the item stands on the pending list; on 2 cores it would take
+about 57 minutes (an estimate: the CPU time over two cores). In a timed `make test` of an earlier
+tree (e5de68f, 81.8 CPU-minutes), the 23 `channel` runs took 34 of them, the model 9.5, `frame`
+and its rerun under the mirror fault 11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and
+`power` 3.5. Each whole-channel run spends most of its time on the level shifters' edges (design
+notes, CPU time of a sign-off run).
 
 ## Use
 
@@ -106,8 +118,9 @@ KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Pytho
 klayout module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`. You
 also need `signoff`, the sign-off command of this kind of machine: `make test` runs it on every
 configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off.
-Both configurations now end with `SIGNOFF PASS`. The pending list still holds the CPU time of a
-whole run, a project requirement that signoff does not check.
+Both configurations end with `SIGNOFF PASS`. The pending list holds the CPU time of a whole run,
+a project requirement that signoff does not check, the two stretch limits that are missed, and
+the leaf cells that are not drawn yet.
 
 ```
 make typical      # build, then the whole channel at typical: calibration, then integrations
@@ -118,10 +131,11 @@ make test         # build, the own tests, then signoff run on every configuratio
 
 | Target | What it does |
 |---|---|
-| `make typical` | the `channel` bench at tt with the fixed capacitor nominal; prints the code, cal_time_us and gain_error_pct |
-| `make cal CF_SKEW=-15` | the same with the fixed feedback capacitor off by CF_SKEW percent |
+| `make typical` | the `channel` bench at tt with the fixed capacitor nominal; prints each phase as it runs, then the code, cal_time_us and gain_error_pct |
+| `make cal CF_SKEW=-15` | the same with the fixed feedback capacitor off by CF_SKEW percent; also `CORNER=ss_hot` and `LIGHT=20e-12` (A of light during calibration, the dark by default) |
 | `make model` | the `model` bench at tt (or `CORNER=ss_cold`): block runs, the model fitted to them, and the whole channel on transistors; prints both gains and error_pct |
 | `make frame` | the `frame` bench at tt (or `CORNER=...`): block mismatch runs, then 36 x 80 channels in the model; prints gain_spread_pct and the code histogram |
+| `make vref-window` | the model with each corner's parameters from the last whole sign-off run, at the three skews over a range of VREF; prints the worst gain error at each VREF |
 | `make model-typical` | the model alone with the parameters in `tests/cases/model_tt.params` |
 | `make logic` | the logic bench: the search bench around the model and the reset test in Icarus |
 | `make flow` | the control logic through the kit's OpenROAD flow and OpenSTA at slow and fast (about 3 CPU-minutes) |
@@ -135,6 +149,12 @@ make test         # build, the own tests, then signoff run on every configuratio
 | `make crossed` | each leaf cell's block bench at six crossed corners (`signoff/crossed/`), outside CI |
 | `make test` | the builds and the own tests, then `signoff run` on every configuration and the pending list |
 
+`make typical`, `make cal`, `make model` and `make frame` check their variables before anything
+runs (`CF_SKEW=abc`, `CORNER=nokit` and the like stop with a message), write each run into a
+folder of its own under `build/` named by its start time, and print each phase of a channel run
+as it happens. A search that ends on code 0 or 31 has run out of trim range; `make cal` then
+fails with a message, and the row `trim_in_range` fails in sign-off.
+
 To run one bench at one corner while you work, use
 `signoff sim signoff/betsi.toml BENCH --corner tt`.
 
@@ -145,25 +165,24 @@ To run one bench at one corner while you work, use
 | `vdd`, `vss` | 3.0 to 3.6 V | analog supply |
 | `vlogic` | 1.08 to 1.32 V | logic supply of the level shifters and the comparator output |
 | `ibias` | 1 uA, pushed in | bias reference; every bias current is mirrored from it |
-| `iref` | 40 nA, drawn out, pin at 1.2 to 2.2 V | calibration reference; it must flow whenever VDD is up |
-| `vcm`, `vclamp`, `vref` | 1.8 V, 1.5 V, 0.293 V | summing-node level, CDS clamp level, comparator reference |
+| `iref` | 40 nA, drawn out; the pin sits at 0.49 to 0.66 V and takes 0.2 to 10 pF | calibration reference; it must flow whenever VDD is up, from a sink that complies down to 0.45 V |
+| `vcm`, `vclamp`, `vref` | 1.8 V, 1.5 V, 0.303 V | summing-node level, CDS clamp level, comparator reference |
 | `inn` | | photodiode anode (p+ in an n-well at VDD) |
 | `out` | 0.8 to 2.3 V | column output, falling with charge |
 | `*_lv` | VLOGIC | control inputs from `betsi_ctrl`: rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim4 to trim0 |
 | `cmp` | VLOGIC | comparator decision, 1 when OUT is above the replica of VREF |
 
-VREF is one value at every corner. It starts from VCLAMP - 1.2 V / g_sf plus half a trim step,
-less the sample pedestal at the compare level (g_sf = 0.999, half step 14.5 mV, pedestal
-8.5 mV in `cds_block` at tt), and was then centred on the codes that `channel` measures at tt
-with the three skews, which moved it down by 12 mV.
+VREF is one value at every corner, placed in the dark with the model (`model/vref_window.tcl`)
+and checked on transistors (design notes, Search centred in the dark).
 
 The photocurrent and the calibration current both flow into `inn`, so the CTIA output starts at
 VCM after reset and falls. The array controller must keep the excitation off and the photodiode
-current at or below 50 pA from EN until `cal_done` rises, because the photocurrent adds to the
-120 fC reference charge during the search; the `channel` bench calibrates at that limit. EN may
-come as soon as 2.5 us after VDD: the calibration source's gate is driven by a follower that
-works from the moment VDD is up, and it has settled to within 0.1 % by the
-first trial (`cal_isrc_block` from power-up).
+current at or below 20 pA from EN until `cal_done` rises, because the photocurrent adds to the
+120 fC reference charge during the search: each pA moves the search's threshold as a gain
+0.0083 % lower would. The `channel` bench calibrates in the dark. The calibration source's pin
+stage is biased from IBIAS whenever VDD is up, through an always-on tap of the bias cell
+(`ibias_on`), so the reference is settled whenever EN rises; EN may come as soon as 2.5 us after
+VDD (`cal_isrc_block` from power-up, and `channel`, which starts the source from zero).
 
 ## Sequence
 
@@ -204,9 +223,9 @@ crossed corners included (`cds_block`). T_int is measured to the fall of that ga
 | `layout/` | `ctia_core.tcl`, the Magic script that draws the core, and the scripts that mark its resistor and draw its picture |
 | `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads of the blocks that are not drawn |
 | `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
-| `model/` | the real-number model, one module a file, its frame top and their Tcl drivers |
+| `model/` | the real-number model, one module a file, its frame top and their Tcl drivers, and the VREF window script |
 | `flow/` | the OpenROAD flow script for `betsi_ctrl`, its configuration, constraints and timing scripts |
-| `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), the model, frame and logic benches, and the power bench with the logic's own deck |
+| `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), the model, frame and logic benches, the power bench with the logic's own deck, the calibration source's loop bench, and the make targets' variable check and run wrapper (`check_args.tcl`, `progress.tcl`) |
 | `benches/meas/` | measurement scripts in Tcl |
 | `signoff/` | the locked limits, the channel's configuration, the core's (`core.toml`), the crossed corners (`crossed/`) and the pending list |
 | `tests/` | Tcl tests of the measurements and drivers, the logic testbenches, and the planted faults |
@@ -233,7 +252,7 @@ which LVS must catch.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `channel` | from zero, with the supplies, bias lines and calibration source preset near their levels, EN at 2.5 us, bias start-up, calibration at 50 pA, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample) |
+| `channel` | from zero, with the supplies and bias lines preset near their levels and the calibration source at zero, EN at 2.5 us, bias start-up, calibration in the dark, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, code_at_limit, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample), out_settle_200ns_mv and out_settle_500ns_mv (OUT after the sample switch opens) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
 | `power` | calibration, then one integration, both supplies with the bias reference; then the logic synthesised onto the kit's cells (`benches/gates_to_spice.tcl`), on transistors over six cycles of its start-up count (`power_logic.sp`) | power_uw (the sum), power_vdd_uw, power_vlogic_uw, power_logic_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
@@ -243,12 +262,16 @@ which LVS must catch.
 | `frame` | the same block runs, mismatch runs of 40 feedback units, 40 calibration sources and 16 comparators, then 36 x 80 channels in the model | gain_spread_pct, the sigmas, the code histogram |
 | `logic` | the search bench around the model and the reset test, compiled from source in Icarus | failures, unknown_outputs |
 | `flow` | the kit's stock OpenROAD flow on `betsi_ctrl` at 1 MHz, then OpenSTA at the slow and fast Liberty with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, derate_pct |
-| `cal_isrc_block` | the calibration source from power-up (supply ramped in 5 us), read at the first trial, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na |
+| `cal_isrc_block` | the calibration source with the bias cell, 0.2 and 10 pF on the pin, from power-up (supply ramped in 5 us, EN 2.5 us later) and after an EN cycle, read at the first trial, and a 1 % step of IREF | settle_error_pct (row `reference_settled`), step_overshoot_pct, cal_na, iref_pin_v, cell_supply_ua |
+| `cal_isrc_loops` | the pin loop and the gate follower loop, each split in a copy of the netlist and probed by Tian's method, at 0.2 and 10 pF on the pin | pin_loop_pm_deg (row `pin_loop_margin`, 0.2 pF), follower_loop_pm_deg (row `follower_loop_margin`, the worse pin) |
+| `ctia_core_leak` | the core alone in DC, reset open, code 11, `inn` held at VCM through a probe that is the bench's ground, the output forced from 0.4 to 1.9 V | inn_leak_pa (row `inn_leakage`, reported) |
+| `power_blocks` | the operating point in integration with each block and the level shifters on probes of their own | each block's supply current, blocks_uw (row `power_analog`, reported) |
 | `comparator_block` | the comparator strobed as in the channel: 1 and 2 mV after decisions of the other sign, small, -250 mV or +500 mV, then a 0.5 mV staircase | wrong_decisions (row `comparator_memory`), offset_mv |
 | `ctia_core_gain` (core) | the OTA's open-loop DC gain, in reset, on the extracted core | gain_db (row `ota_gain`, at least 70 dB) |
 
-The rows `reference_settled` and `comparator_memory` are the project's own, beside the locked
-rows. Three planted faults guard the channel's configuration, each a patch that a test applies
+The rows `reference_settled`, `pin_loop_margin`, `follower_loop_margin`, `comparator_memory`
+and `trim_in_range` are the project's own, beside the locked rows, and `power_analog` and
+`inn_leakage` are reported only. Three planted faults guard the channel's configuration, each a patch that a test applies
 to a copy: `miller_on_diode_node.patch` returns the OTA's Miller branch to the mirror's diode
 node in both the schematic and the layout script, so that LVS still matches, and `loop` must
 fail its phase margin in reset; `small_mirror_devices.patch` draws the calibration mirror's
