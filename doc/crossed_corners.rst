@@ -5,7 +5,10 @@ The locked corners pair slow devices with slow passives and fast with fast. The 
 also run at six crossings that the specification's ranges allow, each with its shortest block
 bench, by ``make crossed`` (``signoff sim`` of ``signoff/crossed/betsi_crossed.toml``, schematic
 netlists of every cell, the core included, no mismatch). These runs are outside CI. The figures
-below come from the last ``make crossed`` run, made with the cells as committed now.
+below come from the last ``make crossed`` run, made before the calibration source gained its
+regulated-cascode pin stage, the bias cell its always-on tap and VREF its value of 0.303 V;
+``make crossed`` has not been run on those cells yet, so the calibration source's rows below
+describe its earlier design.
 
 .. list-table::
    :header-rows: 1

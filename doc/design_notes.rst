@@ -546,7 +546,9 @@ high-gain regulator compensated for 10 pF would have crossed near 12 kHz. The re
 ``d`` carries a 1 pF MIM, which is now the follower loop's dominant pole. The pin stage runs
 from ``ibias_on``, a tap of IBIAS ahead of the bias cell's enable (0.28 uA), mirrored twice
 into the regulator, so it is biased whenever VDD is up. The pin then sits one VGS above ground,
-0.49 to 0.66 V (``cal_isrc_block``).
+0.49 to 0.66 V (``cal_isrc_block``). This changes the architecture: ``bias`` and ``cal_isrc``
+gain the port ``ibias_on``, the pin stage draws about 0.8 uA whether or not EN is high, and the
+interface gives the pin's voltage and the capacitance that it takes (0.2 to 10 pF).
 
 Three failures were met on the way, each in ``cal_isrc_block``:
 
