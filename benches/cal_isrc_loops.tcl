@@ -4,12 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] meas table.tcl]
 
 set here [file dirname [file normalize [info script]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        meas::fail "$name is not set; run this bench through signoff"
-    }
-}
-set folder $env(SIGNOFF_DIR)
+set folder [meas::signoff_folder]
 
 # Make the gate node a port, since split_node.tcl splits ports only
 set channel [open $env(SIGNOFF_NETLIST) r]
@@ -44,35 +39,19 @@ set runs {
     follower 0.2  g_drive   g    vfollower
     follower 10   g_drive   g    vfollower
 }
-set channel [open [file join $here cal_isrc_loops.sp] r]
-set body [read $channel]
-close $channel
-set title [lindex [split $body \n] 0]
-set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+set control ""
 foreach {loop cpin drive node probe} $runs {
     set quiet "alterparam pin_v=0\nalterparam pin_i=0\nalterparam follower_v=0\nalterparam follower_i=0\n"
     append control "alterparam cpin=$cpin\n$quiet"
     append control "alterparam ${loop}_v=1\nreset\n"
     append control "op\nlet pin_op_v = v(iref)\nlet cal_op_na = i(vinn)*1e9\nprint pin_op_v cal_op_na\n"
-    append control "ac dec 20 10 1g\nlet tv = -v($drive)/v($node)\nset voltage_run = \$curplot\n"
-    append control "${quiet}alterparam ${loop}_i=1\nreset\nac dec 20 10 1g\n"
-    append control "let forward = i($probe)\nlet ti = -forward/(forward + 1)\n"
-    append control "let t = ({\$voltage_run}.tv*ti - 1)/({\$voltage_run}.tv + ti + 2)\n"
-    append control "wrdata loop_${loop}_$cpin.txt t\n"
+    append control [meas::tian_runs $drive $node $probe "${quiet}alterparam ${loop}_i=1\n" loop_${loop}_$cpin.txt]
 }
-append control ".endc\n"
-set deck [file join $folder cal_isrc_loops.sp]
-set channel [open $deck w]
-puts $channel "$title\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$split\"\n[join [lrange [split $body \n] 1 end] \n]\n$control.end"
-close $channel
 
 # Run ngspice in the run folder
 meas::note "simulating the pin and follower loops at 0.2 and 10 pF on the pin"
 set log [file join $folder cal_isrc_loops.log]
-set text [meas::ngspice cal_isrc_loops $deck $log]
-if {[string first "Transient op started" $text] >= 0} {
-    meas::fail "an operating point fell back to a transient one; see $log"
-}
+set text [meas::run_loop_deck cal_isrc_loops $folder [file join $here cal_isrc_loops.sp] $env(SIGNOFF_HEADER) $split $control]
 
 # Check that every operating point carries IREF, so none is the state with no current
 set points [regexp -all -inline -line {^cal_op_na = (\S+)} $text]

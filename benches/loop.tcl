@@ -4,12 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] meas table.tcl]
 
 set here [file dirname [file normalize [info script]]]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        meas::fail "$name is not set; run this bench through signoff"
-    }
-}
-set folder $env(SIGNOFF_DIR)
+set folder [meas::signoff_folder]
 
 # Split the OTA output from the feedback network
 set split [file join $folder cells_split.spice]
@@ -27,33 +22,17 @@ set runs {
     int_0    0 0
     int_31   0 31
 }
-set channel [open [file join $here loop.sp] r]
-set body [read $channel]
-close $channel
-set title [lindex [split $body \n] 0]
-set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+set control ""
 foreach {run mode code} $runs {
     append control "alterparam mode=$mode\nalterparam code=$code\nalterparam vi=1\nalterparam ii=0\nreset\n"
     append control "op\nlet out_op_v = v(octa)\nprint out_op_v\n"
-    append control "ac dec 20 10 1g\nlet tv = -v(ota)/v(octa)\nset voltage_run = \$curplot\n"
-    append control "alterparam vi=0\nalterparam ii=1\nreset\nac dec 20 10 1g\n"
-    append control "let forward = i(vi)\nlet ti = -forward/(forward + 1)\n"
-    append control "let t = ({\$voltage_run}.tv*ti - 1)/({\$voltage_run}.tv + ti + 2)\n"
-    append control "wrdata loop_$run.txt t\n"
+    append control [meas::tian_runs ota octa vi "alterparam vi=0\nalterparam ii=1\n" loop_$run.txt]
 }
-append control ".endc\n"
-set deck [file join $folder loop.sp]
-set channel [open $deck w]
-puts $channel "$title\n.include \"$env(SIGNOFF_HEADER)\"\n.include \"$split\"\n[join [lrange [split $body \n] 1 end] \n]\n$control.end"
-close $channel
 
 # Run ngspice in the run folder
 meas::note "simulating reset and integration at codes 0 and 31"
 set log [file join $folder loop.log]
-set text [meas::ngspice loop $deck $log]
-if {[string first "Transient op started" $text] >= 0} {
-    meas::fail "an operating point fell back to a transient one, which is no DC point here; see $log"
-}
+set text [meas::run_loop_deck loop $folder [file join $here loop.sp] $env(SIGNOFF_HEADER) $split $control]
 
 # Check each operating point, then the phase margins
 set levels [regexp -all -inline -line {^out_op_v = (\S+)} $text]

@@ -160,3 +160,44 @@ proc meas::ngspice {name deck log} {
     }
     return $text
 }
+
+# Control lines for the two AC runs of Tian's probe at a break, ending in the loop gain T
+# written to FILE. CURRENT_ON turns the voltage injection off and the current injection on.
+proc meas::tian_runs {drive node probe current_on file} {
+    set text "ac dec 20 10 1g\nlet tv = -v($drive)/v($node)\nset voltage_run = \$curplot\n"
+    append text "${current_on}reset\nac dec 20 10 1g\n"
+    append text "let forward = i($probe)\nlet ti = -forward/(forward + 1)\n"
+    append text "let t = ({\$voltage_run}.tv*ti - 1)/({\$voltage_run}.tv + ti + 2)\n"
+    append text "wrdata $file t\n"
+    return $text
+}
+
+# Write a loop deck NAME.sp into the run folder (the bench's title, the corner's header and the
+# split cells, the rest of the bench, then the control lines), run it and return its log. An
+# operating point that fell back to a transient one is no DC point for these loops.
+proc meas::run_loop_deck {name folder bench header cells control} {
+    set channel [open $bench r]
+    set body [read $channel]
+    close $channel
+    set lines [split $body \n]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "[lindex $lines 0]\n.include \"$header\"\n.include \"$cells\"\n[join [lrange $lines 1 end] \n]\n.control\nset wr_singlescale\nset wr_vecnames\n$control.endc\n.end"
+    close $channel
+    set log [file join $folder $name.log]
+    set text [ngspice $name $deck $log]
+    if {[string first "Transient op started" $text] >= 0} {
+        fail "$name: an operating point fell back to a transient one, which is no DC point here; see $log"
+    }
+    return $text
+}
+
+# Check that a command bench runs under signoff and return its run folder
+proc meas::signoff_folder {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set; run this bench through signoff"
+        }
+    }
+    return $::env(SIGNOFF_DIR)
+}
