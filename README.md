@@ -96,9 +96,12 @@ The step is 2.45 fF, not the specification's 2 fF, because the kit's smallest MI
 before any wiring (design notes, Trim step of 2 fF). The control logic is 152 cells in a core of
 60.0 by 56.7 um (`flow`). The other cells are not drawn yet, so the channel's area is not known.
 
-The last whole clean-clone run of `.ci/run` (282f36f) took 18.8 minutes on 8 cores and 114.5
-CPU-minutes (user 113.3 min, system 1.2 min), with both configurations at SIGNOFF PASS, the own
-tests at 103 passed and the logic bench at 4196 passed. The tree one commit before it (89e2c86,
+The clean-clone run of `.ci/run` on 282f36f took 18.8 minutes on 8 cores and 114.5 CPU-minutes
+(user 113.3 min, system 1.2 min), with both configurations at SIGNOFF PASS, the own tests at 103
+passed and the logic bench at 4196 passed. A later clean-clone run on aa5bace, which adds only
+documents and code that the two loop benches share, passed the same way with every row's value
+unchanged; it ran beside another sign-off run for part of its time, so its 28.6 minutes and 107.1
+CPU-minutes measure the machine more than the work. The tree one commit before it (89e2c86,
 whose figures are the same but for the comparator bench, which failed there at ss_cold) took
 114.8, and 26262dc, with VREF at 0.307 V, 100.5. CPU time on these machines changes with the
 machine's state more than with the work: on one machine a copy of one `channel` deck took 71, 142
