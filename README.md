@@ -29,8 +29,9 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from the last whole sign-off run, `signoff run signoff/betsi.toml` as
-`make test` runs it in a clean clone (`.ci/run` on commit 282f36f), over the five corners tt,
+The figures below come from a whole sign-off run, `signoff run signoff/betsi.toml` as `make
+test` runs it in a clean clone (`.ci/run` on commit 282f36f; the runs on aa5bace and 52886a5 gave
+the same value for every row), over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
 layout and every other block from its schematic; the model rows come from the real-number model
 fitted to block runs at the same corner. The worst value is given with where it occurred. The
@@ -101,7 +102,9 @@ The clean-clone run of `.ci/run` on 282f36f took 18.8 minutes on 8 cores and 114
 passed and the logic bench at 4196 passed. A later clean-clone run on aa5bace, which adds only
 documents and code that the two loop benches share, passed the same way with every row's value
 unchanged; it ran beside another sign-off run for part of its time, so its 28.6 minutes and 107.1
-CPU-minutes measure the machine more than the work. The tree one commit before it (89e2c86,
+CPU-minutes measure the machine more than the work. The run on 52886a5, which changes only
+documents, ran alone and took 15.7 minutes and 97.8 CPU-minutes for the same work that took
+114.5 on 282f36f. The tree one commit before it (89e2c86,
 whose figures are the same but for the comparator bench, which failed there at ss_cold) took
 114.8, and 26262dc, with VREF at 0.307 V, 100.5. CPU time on these machines changes with the
 machine's state more than with the work: on one machine a copy of one `channel` deck took 71, 142
