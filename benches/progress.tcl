@@ -80,9 +80,9 @@ after 5000 look
 vwait done
 look
 
-# Flag a search that ended at either end of the trim array
-foreach {line code} [regexp -all -inline {\mcode=([0-9.]+)} $output] {
-    if {$code == 0 || $code == 31} {
+# Flag a search that ended at either end of the trim array, as the deck's code_at_limit says
+foreach {line code limit} [regexp -all -inline {\mcode=([0-9.]+), code_at_limit=([0-9.]+)} $output] {
+    if {$limit != 0} {
         puts stderr "progress: error: the search ended on code [expr {int($code)}], the end of the trim range;\
             the gain figure above is not a calibrated one"
         set done 1

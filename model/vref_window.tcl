@@ -14,23 +14,18 @@ if {[dict exists $options --out]} {
     set folder [dict get $options --out]
 }
 set folder [model::output_folder $folder]
-set settings [dict create --from 0.295 --to 0.320 --step 0.001 --limit 1.5 --light 0]
-foreach option [dict keys $settings] {
+foreach {option name value} {--from from 0.295 --to to 0.320 --step step 0.001 --limit limit 1.5 --light light 0} {
     if {[dict exists $options $option]} {
-        dict set settings $option [model::number [dict get $options $option] $option]
+        set value [model::number [dict get $options $option] $option]
     }
+    set $name $value
 }
-dict with settings {}
-set from ${--from}
-set to ${--to}
-set step ${--step}
-set limit ${--limit}
-set light ${--light}
 if {$step <= 0 || $to < $from} {
     model::fail "--step must be positive and --to at least --from"
 }
 
-# Read each corner's parameters, which must all give vref once
+# Read each corner's parameters, which must all give vref once, and name the corner by its file
+# or, for a model bench's model.params, by its run folder
 set corners {}
 foreach path $files {
     set path [model::readable $path "parameter file"]
@@ -40,7 +35,11 @@ foreach path $files {
     if {[regexp -all -line {^vref\s} $text] != 1} {
         model::fail "$path must give vref exactly once"
     }
-    lappend corners $path $text
+    set name [file rootname [file tail $path]]
+    if {$name eq "model"} {
+        set name [file tail [file dirname $path]]
+    }
+    lappend corners $name $text
 }
 
 # Compile the model once
@@ -57,11 +56,7 @@ for {set index 0} {$index <= $count} {incr index} {
     set worst 0.0
     set where ""
     set points {}
-    foreach {path text} $corners {
-        set name [file rootname [file tail $path]]
-        if {$name eq "model"} {
-            set name [file tail [file dirname $path]]
-        }
+    foreach {name text} $corners {
         set copy [file join $folder ${name}_$vref.params]
         set channel [open $copy w]
         puts -nonewline $channel [regsub -line {^vref\s.*$} $text "vref $vref"]
@@ -79,14 +74,24 @@ for {set index 0} {$index <= $count} {incr index} {
         }
     }
     puts [format "vref %s V: worst %.2f %% (%s)  %s" $vref $worst $where [join $points " "]]
-    if {$worst <= $limit} {
-        lappend inside $vref
-    }
+    lappend inside [expr {$worst <= $limit}] $vref
 }
 
-# Report the VREF range over which every point is within the limit
-if {![llength $inside]} {
+# Report each unbroken VREF range over which every point is within the limit
+set ranges {}
+set previous 0
+foreach {good vref} $inside {
+    if {$good && !$previous} {
+        lappend ranges $vref $vref
+    } elseif {$good} {
+        lset ranges end $vref
+    }
+    set previous $good
+}
+if {![llength $ranges]} {
     puts "no VREF from $from to $to V keeps every point within $limit %"
     exit 1
 }
-puts "within $limit % from [lindex $inside 0] to [lindex $inside end] V"
+foreach {low high} $ranges {
+    puts "within $limit % from $low to $high V"
+}

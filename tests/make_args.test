@@ -50,7 +50,7 @@ test args-1.7 {an odd argument list fails} -body {
 
 test progress-1.1 {a search that ends inside the range passes, and the folder is named} -body {
     set target [file join $folder inside]
-    set result [run ../progress.tcl $target sh -c "mkdir -p $target; echo 'channel tt: code=11.0, gain=1'"]
+    set result [run ../progress.tcl $target sh -c "mkdir -p $target; echo 'channel tt: code=11.0, code_at_limit=0.0, gain=1'"]
     set problems {}
     if {[dict get $result code] != 0} {
         lappend problems "exit code [dict get $result code]"
@@ -65,7 +65,7 @@ test progress-1.2 {a search that ends on code 0 or 31 fails with a message} -bod
     set problems {}
     foreach code {0.0 31.0} {
         set target [file join $folder end$code]
-        set result [run ../progress.tcl $target sh -c "mkdir -p $target; echo 'channel tt: code=$code, gain=1'"]
+        set result [run ../progress.tcl $target sh -c "mkdir -p $target; echo 'channel tt: code=$code, code_at_limit=1.0, gain=1'"]
         if {[dict get $result code] == 0} {
             lappend problems "code $code: exit code 0"
         }
