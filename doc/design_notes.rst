@@ -743,3 +743,24 @@ missed at one point of fifteen (ss_hot, +15 %). What remains is the fast corners
 term, and the half step's move with the capacitor corner, which a half-unit capacitor parked
 during the search and switched in for integration would follow exactly.
 
+Comparator offset fit at the old VREF
+-------------------------------------
+
+After VREF moved, the ``model`` bench missed at ff_cold and ff_hot by about 2.4 %, with the model
+one code from the transistors (``signoff sim`` of ``model`` at each corner). The fit's comparator
+deck swept ``hold`` from 0.291 to 0.295 V, around the old VREF of 0.293 V, so the preamplifier
+offset came out as the 10 mV between the two VREFs. The deck now sweeps VREF - 2 mV to VREF +
+2 mV from the fixture's value, and the offset is again tens of uV.
+
+Operating points after the bias tap
+-----------------------------------
+
+With the bias cell's always-on tap, two decks that close a loop or a latch by their operating
+point failed it at ss_cold. ``noise`` fell back to a transient operating point with the CTIA
+output at 7 mV, and its post refused the run (clean-clone run of 9cb9e26); nodesets of the bias
+lines near their levels found the point again, with the noise within 0.1 uV of the bias cell
+without its tap. ``comparator_block`` failed its operating point at ss_cold once VREF was
+0.303 V (clean-clone run of 89e2c86), where 300 Newton iterations had been enough at 0.293 and
+0.307 V; nodesets did not help, and the 5000 iterations that the bench had before the last cut
+of its CPU time find it at every corner.
+
