@@ -30,8 +30,8 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from a whole sign-off run, `signoff run signoff/betsi.toml` as `make
-test` runs it in a clean clone (`.ci/run` on commit 282f36f; the runs on aa5bace and 52886a5 gave
-the same value for every row), over the five corners tt,
+test` runs it in a clean clone (`.ci/run` on commit 282f36f; the runs on aa5bace, 52886a5 and
+9e2b640 gave the same value for every row), over the five corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
 layout and every other block from its schematic; the model rows come from the real-number model
 fitted to block runs at the same corner. The worst value is given with where it occurred. The
@@ -97,7 +97,10 @@ The step is 2.45 fF, not the specification's 2 fF, because the kit's smallest MI
 before any wiring (design notes, Trim step of 2 fF). The control logic is 152 cells in a core of
 60.0 by 56.7 um (`flow`). The other cells are not drawn yet, so the channel's area is not known.
 
-The clean-clone run of `.ci/run` on 282f36f took 18.8 minutes on 8 cores and 114.5 CPU-minutes
+The last whole clean-clone run of `.ci/run`, on 9e2b640, ran alone and took 13.1 minutes on 8
+cores and 81.0 CPU-minutes (user 80.1 min, system 0.8 min), with both configurations at SIGNOFF
+PASS, the own tests at 103 passed, the logic bench at 4196 passed and every row's value as in the
+table above. The clean-clone run of `.ci/run` on 282f36f took 18.8 minutes on 8 cores and 114.5 CPU-minutes
 (user 113.3 min, system 1.2 min), with both configurations at SIGNOFF PASS, the own tests at 103
 passed and the logic bench at 4196 passed. A later clean-clone run on aa5bace, which adds only
 documents and code that the two loop benches share, passed the same way with every row's value
