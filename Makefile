@@ -7,11 +7,13 @@ CF_SKEW  ?= 0
 PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN    := ctia_core
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \
         model frame plots crossed test clean check-cal check-corner vref-window
 
-all: netlists rtl build/layout/ctia_core.gds
+all: netlists rtl $(LAYOUTS)
 
 # netlist each leaf cell
 netlists: $(NETLISTS)
@@ -24,15 +26,18 @@ build/cells/%.spice: cells/%.sch | build/cells
 build/cells:
 	mkdir -p $@
 
-# drawn core: Magic Tcl, then DRC, LVS and extraction through signoff
+# drawn cells: Magic Tcl, then DRC, LVS and extraction through each cell's configuration
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ctia_core.gds build/cells/ctia_core.spice
-	signoff run signoff/core.toml --only drc,lvs,pex
-	signoff extract signoff/core.toml ctia_core
+layout: $(LAYOUTS) $(DRAWN:%=build/cells/%.spice)
+	@for cell in $(DRAWN); do \
+	    config=signoff/$$cell.toml; [ $$cell = ctia_core ] && config=signoff/core.toml; \
+	    signoff run $$config --only drc,lvs,pex || exit 1; \
+	    signoff extract $$config $$cell || exit 1; \
+	done
 
-build/layout/ctia_core.gds: layout/ctia_core.tcl layout/rhigh_marks.py
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ctia_core.tcl
+build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
 # picture of the drawn core for the documents
@@ -84,13 +89,13 @@ LIGHT    ?= 0
 CORNER   ?= tt
 
 # whole channel at typical: calibration, then the signal and dark integrations
-typical: netlists rtl build/layout/ctia_core.gds
+typical: netlists rtl $(LAYOUTS)
 	$(PROGRESS) build/typical/$(STAMP) signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 \
 	    --samples 0 --out build/typical/$(STAMP)
 
 # calibration with the fixed feedback capacitor off by CF_SKEW percent, and LIGHT amperes of
 # light during calibration (the dark by default)
-cal: check-cal netlists rtl build/layout/ctia_core.gds
+cal: check-cal netlists rtl $(LAYOUTS)
 	$(PROGRESS) build/cal/skew$(CF_SKEW)-$(STAMP) signoff sim $(CONFIG) channel --corner $(CORNER) \
 	    --at cf_skew=$(CF_SKEW) --at cal_light=$(LIGHT) --samples 0 --out build/cal/skew$(CF_SKEW)-$(STAMP)
 
@@ -98,12 +103,12 @@ check-cal:
 	@$(CHECK) skew '$(CF_SKEW)' light '$(LIGHT)' corner '$(CORNER)'
 
 # model fitted to the block runs at CORNER, against the whole channel on transistors
-model: check-corner netlists rtl build/layout/ctia_core.gds
+model: check-corner netlists rtl $(LAYOUTS)
 	$(PROGRESS) build/model/$(CORNER)-$(STAMP) signoff sim $(CONFIG) model --corner $(CORNER) \
 	    --samples 0 --out build/model/$(CORNER)-$(STAMP)
 
 # 36 x 80 channels on the model, with the mismatch that block runs at CORNER measure
-frame: check-corner netlists build/layout/ctia_core.gds
+frame: check-corner netlists $(LAYOUTS)
 	$(PROGRESS) build/frame/$(CORNER)-$(STAMP) signoff sim $(CONFIG) frame --corner $(CORNER) \
 	    --samples 0 --out build/frame/$(CORNER)-$(STAMP)
 
@@ -132,7 +137,7 @@ crossed: netlists
 	        > build/crossed-$$0-$$1.log 2>&1; grep -a "^$$0 $$1" build/crossed-$$0-$$1.log || echo "$$0 $$1: no figures, see build/crossed-$$0-$$1.log"'
 
 # everything from source, the own tests, then sign-off on every configuration
-test: netlists rtl build/layout/ctia_core.gds
+test: netlists rtl $(LAYOUTS)
 	tclsh tests/run_tests.tcl
 	$(MAKE) --no-print-directory test-rtl
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
