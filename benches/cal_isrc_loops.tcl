@@ -20,15 +20,17 @@ set channel [open $ported w]
 puts -nonewline $channel $text
 close $channel
 
-# Split g at the follower and its load, and the pin at the common-gate source
+# Split g at the follower and its load, and the pin at the common-gate source. Devices are
+# picked by model, size and wiring, since the extracted netlist numbers them; the load is the
+# only 10 um PMOS with g on its drain or source.
 set gate_split [file join $folder cells_gate_split.spice]
 set split [file join $folder cells_split.spice]
 if {[catch {exec tclsh [file join $here meas split_node.tcl] --cell cal_isrc --node g --new g_drive \
-        --devices xmf,xmk $ported $gate_split 2>@ stderr} message]} {
+        --select "sg13_hv_pmos w=4u l=1u;sg13_hv_pmos w=4u l=10u node1,3=g" $ported $gate_split 2>@ stderr} message]} {
     meas::fail "split of g failed: $message"
 }
 if {[catch {exec tclsh [file join $here meas split_node.tcl] --cell cal_isrc --node iref \
-        --new pin_drive --devices xmcg $gate_split $split 2>@ stderr} message]} {
+        --new pin_drive --select "sg13_hv_nmos w=2u l=1u" $gate_split $split 2>@ stderr} message]} {
     meas::fail "split of iref failed: $message"
 }
 

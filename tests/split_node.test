@@ -88,4 +88,28 @@ test split-3.3 {a garbled selection or both kinds of choice fail} -body {
 } -result {{} {} {}}
 
 file delete $target
+
+test split-3.4 {a node key picks one of two devices of one model and size} -body {
+    set result [run split_node.tcl --cell amp --node vdd --new probe \
+        --select "pch w=1u l=1u node2=inn" [input split_netlist.spice] $target]
+    set text [slurp $target]
+    list [dict get $result code] \
+        [regexp -line {^XM1 d1 inn tail probe pch } $text] \
+        [regexp -line {^XM2 n1 vcm tail vdd pch } $text]
+} -result {0 1 1}
+
+test split-3.5 {a node key with two positions matches either of them} -body {
+    set result [run split_node.tcl --cell amp --node vdd --new probe \
+        --select "pch w=2u l=1u node1,3=vdd" [input split_netlist.spice] $target]
+    set text [slurp $target]
+    list [dict get $result code] \
+        [regexp -line {^XM7 out bias probe probe pch } $text] \
+        [regexp -line {^XM1 d1 inn tail vdd pch } $text]
+} -result {0 1 1}
+
+test split-3.6 {a node key on a position past the nodes matches nothing} -body {
+    expect_failure [run split_node.tcl --cell amp --node vdd --new probe \
+        --select "pch w=1u l=1u node5=inn" [input split_netlist.spice] $target]
+} -result {}
+
 cleanupTests

@@ -3,7 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-set usage "usage: split_node.tcl --cell CELL --node NET --new NET (--devices NAME,NAME | --select 'MODEL KEY=VALUE ...;...') IN OUT"
+set usage "usage: split_node.tcl --cell CELL --node NET --new NET (--devices NAME,NAME | --select 'MODEL KEY=VALUE nodeN,M=NET ...;...') IN OUT"
 lassign [meas::options $argv {--cell --node --new --devices --select}] options files
 foreach option {--cell --node --new} {
     if {![dict exists $options $option]} {
@@ -94,7 +94,15 @@ foreach line [split $text \n] {
         }
         set match 1
         foreach parameter [lrange $wanted 1 end] {
-            if {$parameter ni $parameters} {
+            if {[regexp {^node([0-9]+(?:,[0-9]+)*)=(.+)$} $parameter -> positions net]} {
+                set found 0
+                foreach position [split $positions ,] {
+                    if {$position >= 1 && $position <= $last - 2 && [lindex $words $position] eq $net} {
+                        set found 1
+                    }
+                }
+                set match [expr {$match && $found}]
+            } elseif {$parameter ni $parameters} {
                 set match 0
             }
         }
