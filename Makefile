@@ -40,9 +40,12 @@ build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
-# picture of the drawn core for the documents
-picture: build/layout/ctia_core.gds
-	$(PYTHON_EXE) layout/picture.py $< doc/ctia_core_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+# picture of each drawn cell for the documents
+picture: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png \
+	        $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
+	done
 
 # control logic, built for ngspice d_cosim
 rtl: build/ctrl/betsi_ctrl.vvp

@@ -1,4 +1,4 @@
-# Picture of the drawn core
+# Picture of a drawn cell
 import sys
 
 import klayout.db as db
@@ -6,7 +6,6 @@ import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
 properties = sys.argv[3]
-scale_um = 20.0
 
 # Load the layout with the kit's layer colours
 view = lay.LayoutView()
@@ -23,10 +22,18 @@ for layer in view.each_layer():
     if layer.source_layer in (189, 63, 235) or layer.source_datatype not in (0,):
         layer.visible = False
 
-# Leave a strip below the core for the scale bar
+# Leave a strip below the cell for the scale bar
 bbox = view.active_cellview().cell.dbbox()
-strip = 0.14 * bbox.height()
-view.zoom_box(db.DBox(bbox.left, bbox.bottom - strip, bbox.right, bbox.top).enlarged(2.0, 2.0))
+strip = 0.14 * max(bbox.height(), 0.4 * bbox.width())
+margin = 0.03 * max(bbox.width(), bbox.height())
+frame = db.DBox(bbox.left, bbox.bottom - strip, bbox.right, bbox.top).enlarged(margin, margin)
+view.zoom_box(frame)
+
+# Pick a round scale bar near a fifth of the width
+scale_um = 1.0
+for step in (1, 2, 5, 10, 20, 50, 100):
+    if step <= bbox.width() / 4:
+        scale_um = float(step)
 
 # Draw the scale bar under the lower left corner
 bar = lay.Annotation()
@@ -38,5 +45,7 @@ bar.fmt = f"{scale_um:g} um"
 view.insert_annotation(bar)
 print(f"picture: scale bar of {scale_um:g} um")
 
-view.save_image(png, 1000, 420)
+width = 1000
+height = int(min(1000, max(300, width * frame.height() / frame.width())))
+view.save_image(png, width, height)
 print(f"picture: wrote {png}")
