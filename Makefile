@@ -7,7 +7,7 @@ CF_SKEW  ?= 0
 PYTHON_EXE ?= python3
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-DRAWN    := ctia_core
+DRAWN    := ctia_core cal_isrc cds colbuf bias comparator lvlup
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \

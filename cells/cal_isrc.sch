@@ -365,89 +365,3 @@ C {lab_pin.sym} 940 1740 0 1 {name=l54 sig_type=std_logic lab=ibias_on}
 T {diode for the always-on
 tap, 0.28 uA, L = 4u as in
 the bias cell} 980 1620 0 0 0.15 0.15 {}
-C {capa.sym} 1300 -200 0 0 {name=CW1 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 -230 0 0 {name=lw1a sig_type=std_logic lab=rs1}
-C {lab_pin.sym} 1300 -170 0 0 {name=lw1b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 -90 0 0 {name=CW2 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 -120 0 0 {name=lw2a sig_type=std_logic lab=rs2}
-C {lab_pin.sym} 1300 -60 0 0 {name=lw2b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 20 0 0 {name=CW3 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 -10 0 0 {name=lw3a sig_type=std_logic lab=rs3}
-C {lab_pin.sym} 1300 50 0 0 {name=lw3b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 130 0 0 {name=CW4 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 100 0 0 {name=lw4a sig_type=std_logic lab=rs4}
-C {lab_pin.sym} 1300 160 0 0 {name=lw4b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 240 0 0 {name=CW5 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 210 0 0 {name=lw5a sig_type=std_logic lab=rs5}
-C {lab_pin.sym} 1300 270 0 0 {name=lw5b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 350 0 0 {name=CW6 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 320 0 0 {name=lw6a sig_type=std_logic lab=rs6}
-C {lab_pin.sym} 1300 380 0 0 {name=lw6b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 460 0 0 {name=CW7 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 430 0 0 {name=lw7a sig_type=std_logic lab=rs7}
-C {lab_pin.sym} 1300 490 0 0 {name=lw7b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 570 0 0 {name=CW8 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 540 0 0 {name=lw8a sig_type=std_logic lab=rs8}
-C {lab_pin.sym} 1300 600 0 0 {name=lw8b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 680 0 0 {name=CW9 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 650 0 0 {name=lw9a sig_type=std_logic lab=rs9}
-C {lab_pin.sym} 1300 710 0 0 {name=lw9b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 790 0 0 {name=CW10 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 760 0 0 {name=lw10a sig_type=std_logic lab=rs10}
-C {lab_pin.sym} 1300 820 0 0 {name=lw10b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 900 0 0 {name=CW11 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 870 0 0 {name=lw11a sig_type=std_logic lab=rs11}
-C {lab_pin.sym} 1300 930 0 0 {name=lw11b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 1010 0 0 {name=CW12 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 980 0 0 {name=lw12a sig_type=std_logic lab=rs12}
-C {lab_pin.sym} 1300 1040 0 0 {name=lw12b sig_type=std_logic lab=vss}
-C {capa.sym} 1300 1120 0 0 {name=CW13 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1300 1090 0 0 {name=lw13a sig_type=std_logic lab=rc}
-C {lab_pin.sym} 1300 1150 0 0 {name=lw13b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 -200 0 0 {name=CW14 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 -230 0 0 {name=lw14a sig_type=std_logic lab=os1}
-C {lab_pin.sym} 1460 -170 0 0 {name=lw14b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 -90 0 0 {name=CW15 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 -120 0 0 {name=lw15a sig_type=std_logic lab=os2}
-C {lab_pin.sym} 1460 -60 0 0 {name=lw15b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 20 0 0 {name=CW16 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 -10 0 0 {name=lw16a sig_type=std_logic lab=os3}
-C {lab_pin.sym} 1460 50 0 0 {name=lw16b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 130 0 0 {name=CW17 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 100 0 0 {name=lw17a sig_type=std_logic lab=os4}
-C {lab_pin.sym} 1460 160 0 0 {name=lw17b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 240 0 0 {name=CW18 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 210 0 0 {name=lw18a sig_type=std_logic lab=os5}
-C {lab_pin.sym} 1460 270 0 0 {name=lw18b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 350 0 0 {name=CW19 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 320 0 0 {name=lw19a sig_type=std_logic lab=os6}
-C {lab_pin.sym} 1460 380 0 0 {name=lw19b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 460 0 0 {name=CW20 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 430 0 0 {name=lw20a sig_type=std_logic lab=os7}
-C {lab_pin.sym} 1460 490 0 0 {name=lw20b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 570 0 0 {name=CW21 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 540 0 0 {name=lw21a sig_type=std_logic lab=os8}
-C {lab_pin.sym} 1460 600 0 0 {name=lw21b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 680 0 0 {name=CW22 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 650 0 0 {name=lw22a sig_type=std_logic lab=os9}
-C {lab_pin.sym} 1460 710 0 0 {name=lw22b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 790 0 0 {name=CW23 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 760 0 0 {name=lw23a sig_type=std_logic lab=os10}
-C {lab_pin.sym} 1460 820 0 0 {name=lw23b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 900 0 0 {name=CW24 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 870 0 0 {name=lw24a sig_type=std_logic lab=os11}
-C {lab_pin.sym} 1460 930 0 0 {name=lw24b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 1010 0 0 {name=CW25 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 980 0 0 {name=lw25a sig_type=std_logic lab=os12}
-C {lab_pin.sym} 1460 1040 0 0 {name=lw25b sig_type=std_logic lab=vss}
-C {capa.sym} 1460 1120 0 0 {name=CW26 m=1 value=5f footprint=1206 device="strap wiring"}
-C {lab_pin.sym} 1460 1090 0 0 {name=lw26a sig_type=std_logic lab=oc}
-C {lab_pin.sym} 1460 1150 0 0 {name=lw26b sig_type=std_logic lab=vss}
-T {estimated strap wiring of the
-interleaved stacks, 5 fF on each
-inner node, against about 120 fF
-of channel when the stack conducts;
-with the inner nodes bare, ngspice
-stalled as the stacks started from
-zero (the drawn cell's extraction
-replaces these)} 1280 -460 0 0 0.15 0.15 {}
