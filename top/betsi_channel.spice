@@ -33,8 +33,8 @@ xcal iref inn vcm cal_on cal_on_b ibias_on vdd vss cal_isrc
 * comparator against VREF
 xcmp out vref strobe strobe_b vbp vbc cmp_en cmp_en_b cmp vdd vlogic vss comparator
 
-* estimated wire loads of the blocks that are not drawn; the core's come from its extraction
-cw_x    x    vss 5f
+* estimated loads of the routes between cells, until the channel is assembled; the wiring
+* inside each cell comes from its extraction
 cw_hold hold vss 3f
 cw_vbp  vbp  vss 20f
 cw_vbc  vbc  vss 20f
