@@ -15,7 +15,7 @@ C {opin.sym} 980 140 0 0 {name=p8 lab=hold}
 C {iopin.sym} -60 560 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -60 600 0 0 {name=p10 lab=vss}
 T {BETSI clamp-and-sample CDS} -40 -300 0 0 0.6 0.6 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -30 0 0 {name=CCL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -30 2 0 {name=CCL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 T {clamp cap 2.4 pF: 60 times Csh
 keeps the CDS gain near 0.98} 40 -160 0 0 0.15 0.15 {}
 N -40 -60 100 -60 {}

@@ -55,16 +55,16 @@ proc slot {shape side} {
 # Ring centre lines sit this far inside each device's box
 set ringInset [dict create N 0.46 P 0.77]
 
-# Clamp capacitor on the left, its bottom plate on x
+# Clamp capacitor on the left, its top plate on x and its bottom plate on in
 set clampHalf [extent clampcap 2]
 set clampX $clampHalf
 set clampY $clampHalf
 set blockX [expr {2 * $clampHalf + 1.5}]
 
 # Hold capacitor under the N row and gate capacitor over the P row, each top plate taken on
-# TopMetal1 to a landing 1.5 um past its bottom plate. The hold capacitor keeps 7.5 um of
-# TopMetal1 space from the clamp capacitor's top plate and the whole channel from the gate
-# capacitor, because in and gate move while hold is held.
+# TopMetal1 to a landing 1.5 um past its bottom plate. The hold capacitor keeps at least 5 um
+# of TopMetal1 space from x and the whole channel from the gate capacitor, because x and gate
+# move while hold is held.
 set holdCapX [expr {$blockX + 8.0}]
 set holdCapY [extent holdcap 2]
 set holdRiserX [expr {$blockX - 0.6}]
@@ -256,14 +256,18 @@ set gateGroundX [expr {$blockX + 7.0}]
 rect metal5 [expr {$gateCapX + $gateHalf - 0.5}] [expr {$gateCapY - 0.25}] [expr {$gateGroundX + 0.3}] [expr {$gateCapY + 0.25}]
 bottom_plate $gateGroundX $gateCapY vss
 
-# Take the clamp capacitor's bottom plate onto the x track at its right margin
-set marginX [expr {$clampX + $clampHalf - 0.3}]
+# Take the clamp capacitor's top plate on TopMetal1 past its bottom plate's right edge, then
+# down onto the x track. The bottom plate carries in, so its Metal5 loads the CTIA rather than x.
+set xLandX [expr {2 * $clampHalf + 0.75}]
 set xY [dict get $trackY x]
-cut via4 $marginX $xY
-square metal4 $marginX $xY 0.4
-cut via3 $marginX $xY
-dict lappend reach x $marginX
-dict lappend reach vss $marginX
+rect metal6 $clampX [expr {$xY - 0.82}] [expr {$xLandX + 0.82}] [expr {$xY + 0.82}]
+square via5 $xLandX $xY 0.62
+square metal5 $xLandX $xY 0.62
+cut via4 $xLandX $xY
+square metal4 $xLandX $xY 0.4
+cut via3 $xLandX $xY
+dict lappend reach x $xLandX
+dict lappend reach vss $xLandX
 
 puts "cds: channel tracks"
 foreach net $tracks {
@@ -278,7 +282,7 @@ puts "cds: ports and internal nets"
 foreach net $tracks {
     port_label $net [tcl::mathfunc::max {*}[dict get $reach $net]] [dict get $trackY $net] metal3
 }
-port_label in $clampX $clampY metal6
+port_label in [expr {$clampX - $clampHalf + 0.3}] $clampY metal5
 port_label hold $holdRiserX [expr {$holdTapY - 0.6}] metal4
 
 puts "cds: writing GDS"
