@@ -36,8 +36,11 @@ layout: $(LAYOUTS) $(DRAWN:%=build/cells/%.spice)
 	    signoff extract $$config $$cell || exit 1; \
 	done
 
+# Magic exits 0 when its script fails, so the old GDS goes first and an empty one stops make
 build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "$<: no GDS written"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
 # picture of each drawn cell for the documents

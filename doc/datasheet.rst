@@ -419,7 +419,7 @@ Signal range and timing
        of at least 95.4 deg at 0.2 pF and the gate follower at least 63.8 deg
        (``cal_isrc_loops``); a 1 % step of IREF overshoots by at most 4.0 % (``cal_isrc_block``)
 
-The core is 251.7 by 95.5 um (24,075 um2), and its OTA has a DC gain of at least 105 dB on the
+The core is 137.5 by 75.5 um (10,369 um2), and its OTA has a DC gain of at least 105 dB on the
 extracted layout (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by
 56.7 um core, routed with no violation (``flow``). The other blocks are not drawn yet, so the
 channel's area is not known.
@@ -463,8 +463,8 @@ The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run
 .. figure:: ctia_core_layout.png
 
    The drawn core: the common-centroid array of 30 fixed and 31 trim units in its ring of
-   dummies at the left, the OTA and its switches in the middle and the Miller capacitor at the
-   right, with a 20 um scale bar (``make picture``).
+   dummies at the left, the OTA and its switches in three strips at the right, and the Miller
+   capacitor over the upper two, with a 20 um scale bar (``make picture``).
 
 Model, frame and logic
 ----------------------

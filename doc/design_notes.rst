@@ -277,6 +277,39 @@ the PolyRes and the poly heads (``layout/rhigh_marks.py``). A 1.9 um TopVia2 pad
 strips left a TopMetal1 notch (TM1.b). The gain bench of the core fell back to a transient
 operating point while ``vbn`` floated, so a 1 MOhm bench resistor holds it.
 
+Floorplan of the core
+---------------------
+
+The first drawing placed every device in one NMOS row and one PMOS row along a 30-track
+channel, with the Miller MIM beyond the rows, and was 251.7 by 95.5 um (24,075 um2). The
+array, its trunks, the inn drop and the channel next to the array are unchanged. The devices
+now stand in three strips beside the array. Strip 1 keeps the channel that the array feeds,
+with the input pair, the reset switches, the mirror and bits 4 to 2. Strips 2 and 3 stand above
+the input pair on channels of their own with bits 1 and 0, the second stage, the tail and the
+nulling resistor, which lies on its side. Metal4 risers at the right join the nets that more
+than one channel carries, and the Miller MIM lies over the upper strips. The cell is 137.5 by
+75.5 um (10,369 um2, ``signoff run signoff/core.toml``), as tall as the array.
+
+Magic couples every wire within 8 um (its side halo), so each change near ``inn`` shows in the
+extracted netlist. Keep these in place if you move devices (figures from ``ctia_core_caps`` at
+tt on the extracted core of intermediate drawings, not kept):
+
+- The upper strips start right of the input device whose gates are ``inn``. With their rows
+  over it, ``inn`` gained about 0.015 fF in all to ``nz``, ``out``, ``tb1``, ``trim_b1`` and
+  ``vcm``.
+- The mirror stays next to the NMOS reset switch. Without it, the switch's ``inn`` stub gained
+  0.021 fF to ``vss``.
+- One tail device stays next to the PMOS reset switch. With a trim switch there, ``inn`` gained
+  0.4 aF to ``out``.
+- The ``tb`` risers lie between supply risers. A ``vbp`` riser beside the ``tb0`` riser coupled
+  5.4 fF to it and moved the bit 0 step by 1.5 aF.
+
+With these, every capacitance from ``inn`` to another net in the extracted netlist is the same
+as in the first drawing. On both drawings ``ctia_core_caps`` (tt, extracted) gives bit steps of
+2.4476, 4.8998, 9.5541, 19.095 and 37.963 fF, and a fixed capacitor of 71.199 fF before and
+71.197 fF now. The OTA's DC gain moved by less than 0.01 dB at all five corners (``signoff run
+signoff/core.toml``, extracted).
+
 Operating points with the calibration source
 --------------------------------------------
 

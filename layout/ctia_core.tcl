@@ -23,54 +23,84 @@ dict set shapes rnull  [device rhigh rnull {w 0.5 l 22 bar 0 guard 0}]
 dict set shapes unit   [device cap_cmim unit {w 1.14 l 1.15 wmin 1.14 lmin 1.14 cap_surround 0}]
 dict set shapes miller [device cap_cmim miller {w 30 l 44 wmax 50 lmax 50 cap_surround 0}]
 
-# Device rows: instance, shape, terminal nets. The devices on inn come first, next to the
-# array, so that the inn track stays short and no other stub crosses it.
-set rowN [list [list MRN nreset {D inn S out G rst}]]
-set rowP [list [list M1 pinput {D0 d1 D2 d1 S1 tail G0 inn G1 inn}] \
+# Device rows by strip: instance, shape, terminal nets. Strip 1 runs beside the array on the
+# channel that the array feeds, and strips 2 and 3 stand above it on short channels of their
+# own. The devices on inn come first in strip 1, next to the array, so that the inn track stays
+# short and no other stub crosses it.
+set rows [dict create]
+dict set rows N1 [list [list MRN nreset {D inn S out G rst}]]
+dict set rows P1 [list [list M1 pinput {D0 d1 D2 d1 S1 tail G0 inn G1 inn}] \
     [list M2 pinput {D0 n1 D2 n1 S1 tail G0 vcm G1 vcm}] \
-    [list MRP preset {D inn S out G rst_b}]]
+    [list MRP preset {D inn S out G rst_b}] \
+    [list MT0 punit {D tail S vdd G vbp}]]
 foreach name {M3a M4a M4b M3b} {
     if {[string match M3* $name]} {
-        lappend rowN [list $name nunit {D d1 S vss G d1}]
+        dict lappend rows N1 [list $name nunit {D d1 S vss G d1}]
     } else {
-        lappend rowN [list $name nunit {D n1 S vss G d1}]
+        dict lappend rows N1 [list $name nunit {D n1 S vss G d1}]
     }
 }
-foreach index {0 1 2 3 4} {
-    lappend rowN [list M6_$index nunit {D out S vss G n1}]
-}
-lappend rowN [list RZ rnull {R1 nz R2 n1}]
-foreach index {0 1 2 3} {
-    lappend rowP [list MT$index punit {D tail S vdd G vbp}]
-}
-foreach index {0 1 2 3 4} {
-    lappend rowP [list M7_$index punit {D out S vdd G vbp}]
-}
 foreach bit {4 3 2 1 0} {
-    lappend rowN [list MS${bit}N nsw [list D tb$bit S out G trim$bit]]
-    lappend rowN [list MP${bit}N nsw [list D tb$bit S vcm G trim_b$bit]]
-    lappend rowP [list MS${bit}P psw [list D out S tb$bit G trim_b$bit]]
-    lappend rowP [list MP${bit}P psw [list D vcm S tb$bit G trim$bit]]
+    set strip [expr {$bit >= 2 ? 1 : 2}]
+    dict lappend rows N$strip [list MS${bit}N nsw [list D tb$bit S out G trim$bit]]
+    dict lappend rows N$strip [list MP${bit}N nsw [list D tb$bit S vcm G trim_b$bit]]
+    dict lappend rows P$strip [list MS${bit}P psw [list D out S tb$bit G trim_b$bit]]
+    dict lappend rows P$strip [list MP${bit}P psw [list D vcm S tb$bit G trim$bit]]
+}
+foreach index {0 1 2 3 4} {
+    dict lappend rows [expr {$index < 3 ? "N2" : "N3"}] [list M6_$index nunit {D out S vss G n1}]
+}
+dict lappend rows N3 [list RZ rnull {R1 nz R2 n1}]
+foreach index {1 2 3} {
+    dict lappend rows P3 [list MT$index punit {D tail S vdd G vbp}]
+}
+foreach index {0 1 2 3 4} {
+    dict lappend rows [expr {$index < 3 ? "P2" : "P3"}] [list M7_$index punit {D out S vdd G vbp}]
 }
 
 # Channel tracks, bottom to top
-set tracks {vss tb4 tb3 tb2 tb1 tb0 out vcm trim4 trim_b4 trim3 trim_b3 trim2 trim_b2
+set tracks [dict create]
+dict set tracks 1 {vss tb4 tb3 tb2 tb1 tb0 out vcm trim4 trim_b4 trim3 trim_b3 trim2 trim_b2
     trim1 trim_b1 trim0 trim_b0 rst rst_b d1 n1 nz tail vbp shield_low inn shield_high out_top vdd}
+dict set tracks 2 {vss tb1 tb0 out vcm trim1 trim_b1 trim0 trim_b0 n1 vbp vdd}
+dict set tracks 3 {vss out n1 nz tail vbp vdd}
 set pitch 0.7
+set pitchUpper 0.6
 set channelBottom 0.0
-set trackY [dict create]
-set index 0
-foreach net $tracks {
-    dict set trackY $net [expr {$channelBottom + $index * $pitch}]
-    incr index
-}
-set channelTop [expr {$channelBottom + ($index - 1) * $pitch}]
-proc track_of {net side} {
-    global trackY
-    if {$net eq "out" && $side eq "P"} {
-        return [dict get $trackY out_top]
+
+# Rails and tracks of each strip. Strip 2 clears the input pair (13.95 um above its rail), and
+# each upper N rail sits 1.2 um of space and 3.64 um of device above the well below. The upper
+# channels carry no inn, so their tracks are closer.
+set levels [dict create]
+set rails [dict create]
+set bottom $channelBottom
+foreach strip {1 2 3} {
+    dict set rails N$strip [expr {$bottom - 1.6}]
+    set step [expr {$strip == 1 ? $pitch : $pitchUpper}]
+    set index 0
+    foreach net [dict get $tracks $strip] {
+        dict set levels $strip $net [expr {$bottom + $index * $step}]
+        incr index
     }
-    return [dict get $trackY $net]
+    set top [expr {$bottom + ($index - 1) * $step}]
+    dict set rails P$strip [expr {$top + 1.6}]
+    if {$strip == 1} {
+        set channelTop $top
+        set bottom [expr {$top + 1.6 + 18.8 + 1.6}]
+    } else {
+        set bottom [expr {$top + 1.6 + 3.95 + 1.2 + 3.64 + 1.6}]
+    }
+}
+set trackY [dict get $levels 1]
+set railN [dict get $rails N1]
+set railP [dict get $rails P1]
+
+proc track_of {net side strip} {
+    global levels
+    if {$strip == 1 && $net eq "out" && $side eq "P"} {
+        set net out_top
+    }
+    return [dict get $levels $strip $net]
 }
 
 # Array column and inn drop sit left of the rows
@@ -85,15 +115,17 @@ foreach net $trunkNets {
 set shieldX [expr {[dict get $trunkX out] + 1.2}]
 set dropX [expr {$shieldX + 2.5}]
 set rowStart [expr {$dropX + 3.0}]
-set railN [expr {$channelBottom - 1.6}]
-set railP [expr {$channelTop + 1.6}]
 set gap 1.0
+set tightGap 0.6
 
-# Stub ends for each track, to size the tracks afterwards
+# Stub ends for each track, to size the tracks afterwards; strip 1 keys are bare net names
 set reach [dict create]
-proc reach {net x} {
+proc reach_key {net strip} {
+    return [expr {$strip == 1 ? $net : "$strip/$net"}]
+}
+proc reach {net x {strip 1}} {
     global reach
-    dict lappend reach $net $x
+    dict lappend reach [reach_key $net $strip] $x
 }
 
 puts "ctia_core: placing the rows"
@@ -107,69 +139,109 @@ proc terminal {shape name} {
     return [dict get $shapes $shape $name]
 }
 
+# Place a row left to right; N devices hang below their rail, P devices stand on it. The
+# resistor lies on its side under its rail, with its ends at the left and right.
+set upperStart [expr {$rowStart + 2 * [half_width pinput] + $gap}]
+# Strip 2 starts right of M1, because Magic couples its inn gates to any wire within 8 um.
+# The devices round inn keep their wider gaps and neighbours, so that the capacitance on inn
+# stays at the value that the channel's benches assume.
+set starts [dict create N1 $rowStart P1 $rowStart N2 $upperStart P2 $upperStart N3 $rowStart P3 $rowStart]
+set spaced {MRN M3a M4a M4b M3b M1 M2 MRP MT0}
 set centres [dict create]
-set x $rowStart
-foreach entry $rowN {
-    lassign $entry name shape nets
-    set x [expr {$x + [half_width $shape]}]
-    if {$shape eq "rnull"} {
-        set y [expr {$railN - 0.6 - 11.61}]
-    } else {
-        set y [expr {$railN + [lindex [terminal $shape B] 1]}]
+set wells [dict create]
+set ends [dict create]
+foreach key {N1 P1 N2 P2 N3 P3} {
+    set side [string index $key 0]
+    set rail [dict get $rails $key]
+    set x [dict get $starts $key]
+    set previous {}
+    foreach entry [dict get $rows $key] {
+        lassign $entry name shape nets
+        # identical neighbours abut on a shared guard ring
+        if {[lindex $previous 1] eq $shape && [lindex $previous 0] ni $spaced} {
+            set x [expr {$x - $tightGap}]
+        }
+        set previous [list $name $shape]
+        if {$name eq "MRP"} {
+            set x [expr {$x + 2.0}]
+        }
+        if {$side eq "P" && $shape ne "pinput" && ![dict exists $wells $key]} {
+            dict set wells $key [list $x $x]
+        }
+        if {$shape eq "rnull"} {
+            set x [q [expr {$x + $gap - $tightGap + 11.43}]]
+            set y [q [expr {$rail - 1.0}]]
+            box values $x $y $x $y
+            getcell rnull 90 child 0 0
+            dict set centres $name [list $x $y]
+            set x [expr {$x + 11.43 + $gap}]
+            continue
+        }
+        set x [q [expr {$x + [half_width $shape]}]]
+        if {$side eq "N"} {
+            set y [expr {$rail + [lindex [terminal $shape B] 1]}]
+        } else {
+            set y [expr {$rail - [lindex [terminal $shape B] 1]}]
+        }
+        set y [q $y]
+        place $shape $x $y
+        dict set centres $name [list $x $y]
+        if {[dict exists $wells $key]} {
+            dict set wells $key [list [lindex [dict get $wells $key] 0] [expr {$x + [half_width $shape]}]]
+        }
+        set x [expr {$x + [half_width $shape] + ($name in $spaced ? $gap : $tightGap)}]
     }
-    set x [q $x]
-    set y [q $y]
-    place $shape $x $y
-    dict set centres $name [list $x $y]
-    set x [expr {$x + [half_width $shape] + $gap}]
+    dict set ends $key $x
 }
-set endN $x
-set x $rowStart
-foreach entry $rowP {
-    lassign $entry name shape nets
-    if {$name eq "MRP"} {
-        set x [expr {$x + 2.0}]
-        set wellStart $x
-    }
-    set x [q [expr {$x + [half_width $shape]}]]
-    set y [q [expr {$railP - [lindex [terminal $shape B] 1]}]]
-    place $shape $x $y
-    dict set centres $name [list $x $y]
-    set wellEnd [expr {$x + [half_width $shape]}]
-    set x [expr {$x + [half_width $shape] + $gap}]
-}
-set endP $x
 
 # Small switches: gate contact strips widened to the least Metal1 area
-foreach entry [concat $rowN $rowP] {
-    lassign $entry name shape nets
-    if {$shape ni {nsw nreset psw preset}} {
-        continue
-    }
-    lassign [dict get $centres $name] cx cy
-    set gy [expr {abs([lindex [terminal $shape G] 1])}]
-    foreach side {1 -1} {
-        rect metal1 [expr {$cx - 0.3}] [expr {$cy + $side * ($gy - 0.08)}] [expr {$cx + 0.3}] [expr {$cy + $side * ($gy + 0.08)}]
+foreach key {N1 P1 N2 P2} {
+    foreach entry [dict get $rows $key] {
+        lassign $entry name shape nets
+        if {$shape ni {nsw nreset psw preset}} {
+            continue
+        }
+        lassign [dict get $centres $name] cx cy
+        set gy [expr {abs([lindex [terminal $shape G] 1])}]
+        foreach side {1 -1} {
+            rect metal1 [expr {$cx - 0.3}] [expr {$cy + $side * ($gy - 0.08)}] [expr {$cx + 0.3}] [expr {$cy + $side * ($gy + 0.08)}]
+        }
     }
 }
 
 # Wells and body rails
-rect nwell $wellStart [expr {$railP - 2.0}] $wellEnd [expr {$railP + 8.0}]
-rect metal1 [expr {$rowStart - 1.0}] [expr {$railN - 0.08}] [expr {$endN - $gap}] [expr {$railN + 0.08}]
-rect metal1 [lindex [dict get $centres M1] 0] [expr {$railP - 0.08}] [lindex [dict get $centres M2] 0] [expr {$railP + 0.08}]
-rect metal1 [lindex [dict get $centres MRP] 0] [expr {$railP - 0.08}] [expr {$wellEnd + 0.7}] [expr {$railP + 0.08}]
+foreach strip {1 2 3} {
+    set rail [dict get $rails P$strip]
+    lassign [dict get $wells P$strip] wellStart wellEnd
+    set wellTop [expr {$strip == 1 ? $rail + 8.0 : $rail + 3.95}]
+    rect nwell $wellStart [expr {$rail - 2.0}] $wellEnd $wellTop
+    set first [lindex [dict get $centres [lindex [dict get $rows P$strip] 0 0]] 0]
+    if {$strip == 1} {
+        set first [lindex [dict get $centres MRP] 0]
+        rect metal1 [lindex [dict get $centres M1] 0] [expr {$rail - 0.08}] [lindex [dict get $centres M2] 0] [expr {$rail + 0.08}]
+    }
+    rect metal1 $first [expr {$rail - 0.08}] [expr {$wellEnd + 0.7}] [expr {$rail + 0.08}]
+    set rail [dict get $rails N$strip]
+    rect metal1 [expr {[dict get $starts N$strip] - 1.0}] [expr {$rail - 0.08}] [expr {[dict get $ends N$strip] - $gap}] [expr {$rail + 0.08}]
+}
 
 # Rails to their tracks
-set tieX [expr {$rowStart - 0.6}]
-cut via1 $tieX $railN
-rect metal2 [expr {$tieX - 0.1}] $railN [expr {$tieX + 0.1}] [expr {[dict get $trackY vss] + 0.15}]
-cut via2 $tieX [dict get $trackY vss]
-reach vss $tieX
-set tieX [expr {$wellEnd + 0.5}]
-cut via1 $tieX $railP
-rect metal2 [expr {$tieX - 0.1}] $railP [expr {$tieX + 0.1}] [expr {[dict get $trackY vdd] - 0.15}]
-cut via2 $tieX [dict get $trackY vdd]
-reach vdd $tieX
+foreach strip {1 2 3} {
+    set tieX [expr {[dict get $starts N$strip] - 0.6}]
+    set rail [dict get $rails N$strip]
+    set vssY [track_of vss N $strip]
+    cut via1 $tieX $rail
+    rect metal2 [expr {$tieX - 0.1}] $rail [expr {$tieX + 0.1}] [expr {$vssY + 0.15}]
+    cut via2 $tieX $vssY
+    reach vss $tieX $strip
+    set tieX [expr {[lindex [dict get $wells P$strip] 1] + 0.5}]
+    set rail [dict get $rails P$strip]
+    set vddY [track_of vdd P $strip]
+    cut via1 $tieX $rail
+    rect metal2 [expr {$tieX - 0.1}] $rail [expr {$tieX + 0.1}] [expr {$vddY - 0.15}]
+    cut via2 $tieX $vddY
+    reach vdd $tieX $strip
+}
 set pairTie [expr {[lindex [dict get $centres M1] 0] + [half_width pinput] + $gap / 2.0}]
 cut via1 $pairTie $railP
 cut via2 $pairTie $railP
@@ -180,108 +252,154 @@ rect metal4 [expr {$pairTie - 0.1}] $railP [expr {$pairTie + 0.1}] [expr {[dict 
 cut via3 $pairTie [dict get $trackY tail]
 reach tail $pairTie
 
-puts "ctia_core: wiring the rows to the channel"
+puts "ctia_core: wiring the rows to the channels"
 # N row: metal2 up to the track, switch terminals stepped out clear of the gate pad
-foreach entry $rowN {
-    lassign $entry name shape nets
-    lassign [dict get $centres $name] cx cy
-    foreach {pin net} $nets {
-        lassign [terminal $shape $pin] px py
-        if {$pin eq "G"} {
-            set py [expr {abs($py)}]
+proc wire_n {entries strip} {
+    global centres
+    foreach entry $entries {
+        lassign $entry name shape nets
+        lassign [dict get $centres $name] cx cy
+        foreach {pin net} $nets {
+            if {$shape eq "rnull"} {
+                set px [expr {$pin eq "R1" ? -11.28 : 11.28}]
+                set py 0.0
+            } else {
+                lassign [terminal $shape $pin] px py
+            }
+            if {$pin eq "G"} {
+                set py [expr {abs($py)}]
+            }
+            set x [expr {$cx + $px}]
+            set y [expr {$cy + $py}]
+            set top [expr {[track_of $net N $strip] + 0.15}]
+            if {$pin ne "G" && $shape in {nsw nreset}} {
+                set side [expr {$cx + ($px < 0 ? -0.8 : 0.8)}]
+                square via1 $x $y 0.2
+                rect metal2 [expr {$x - ($px < 0 ? -0.145 : 0.145)}] [expr {$y - 0.1}] $side [expr {$y + 0.1}]
+                set x $side
+            } elseif {$pin eq "G"} {
+                set y [expr {$y - 0.025}]
+                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+                square via1 $x $y 0.2
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            }
+            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $top
+            cut via2 $x [track_of $net N $strip]
+            reach $net $x $strip
         }
-        set x [expr {$cx + $px}]
-        set y [expr {$cy + $py}]
-        set top [expr {[track_of $net N] + 0.15}]
-        if {$shape eq "rnull" && $pin eq "R2"} {
-            set side [expr {$cx + 1.2}]
-            rect metal2 $x [expr {$y - 0.1}] [expr {$side + 0.1}] [expr {$y + 0.1}]
-            set x $side
-        } elseif {$pin ne "G" && $shape in {nsw nreset}} {
-            set side [expr {$cx + ($px < 0 ? -0.8 : 0.8)}]
-            square via1 $x $y 0.2
-            rect metal2 [expr {$x - ($px < 0 ? -0.145 : 0.145)}] [expr {$y - 0.1}] $side [expr {$y + 0.1}]
-            set x $side
-        } elseif {$pin eq "G"} {
-            set y [expr {$y - 0.025}]
-            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-            square via1 $x $y 0.2
-            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        }
-        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $top
-        cut via2 $x [track_of $net N]
-        reach $net $x
     }
 }
 
 # P row: stack to metal4, then down to the track
-foreach entry $rowP {
-    lassign $entry name shape nets
-    lassign [dict get $centres $name] cx cy
-    if {$shape eq "pinput"} {
-        set nets [dict merge $nets [list D2 [dict get $nets D0]]]
-    }
-    foreach {pin net} $nets {
-        if {$pin eq "D2"} {
-            lassign [terminal $shape D0] px py
-            set px [expr {-$px}]
-        } else {
-            lassign [terminal $shape $pin] px py
+proc wire_p {entries strip} {
+    global centres
+    foreach entry $entries {
+        lassign $entry name shape nets
+        lassign [dict get $centres $name] cx cy
+        if {$shape eq "pinput"} {
+            set nets [dict merge $nets [list D2 [dict get $nets D0]]]
         }
-        if {[string match G* $pin]} {
-            set py [expr {-abs($py)}]
+        foreach {pin net} $nets {
+            if {$pin eq "D2"} {
+                lassign [terminal $shape D0] px py
+                set px [expr {-$px}]
+            } else {
+                lassign [terminal $shape $pin] px py
+            }
+            if {[string match G* $pin]} {
+                set py [expr {-abs($py)}]
+            }
+            set x [expr {$cx + $px}]
+            set y [expr {$cy + $py}]
+            if {[string match G* $pin]} {
+                set y [expr {$y + 0.025}]
+                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+                square via1 $x $y 0.2
+                cut via2 $x $y
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+                rect metal3 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            } elseif {$shape in {psw preset}} {
+                set side [expr {$cx + ($px < 0 ? -0.9 : 0.9)}]
+                square via1 $x $y 0.2
+                rect metal2 [expr {$x - ($px < 0 ? -0.145 : 0.145)}] [expr {$y - 0.1}] $side [expr {$y + 0.1}]
+                set x [expr {$cx + ($px < 0 ? -0.8 : 0.8)}]
+                cut via2 $x $y
+                rect metal3 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+            } else {
+                cut via2 $x $y
+                rect metal3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+            }
+            cut via3 $x $y
+            set level [track_of $net P $strip]
+            rect metal4 [expr {$x - 0.1}] [expr {$level - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            cut via3 $x $level
+            reach [expr {$net eq "out" && $strip == 1 ? "out_top" : $net}] $x $strip
         }
-        set x [expr {$cx + $px}]
-        set y [expr {$cy + $py}]
-        if {[string match G* $pin]} {
-            set y [expr {$y + 0.025}]
-            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-            square via1 $x $y 0.2
-            cut via2 $x $y
-            rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        } elseif {$shape in {psw preset}} {
-            set side [expr {$cx + ($px < 0 ? -0.9 : 0.9)}]
-            square via1 $x $y 0.2
-            rect metal2 [expr {$x - ($px < 0 ? -0.145 : 0.145)}] [expr {$y - 0.1}] $side [expr {$y + 0.1}]
-            set x [expr {$cx + ($px < 0 ? -0.8 : 0.8)}]
-            cut via2 $x $y
-            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        } else {
-            cut via2 $x $y
-            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
-        }
-        cut via3 $x $y
-        set bottom [expr {[track_of $net P] - 0.15}]
-        rect metal4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$y + 0.1}]
-        cut via3 $x [track_of $net P]
-        reach [expr {$net eq "out" ? "out_top" : $net}] $x
     }
 }
 
-puts "ctia_core: Miller capacitor"
-set lastStub [expr {max($endN, $endP)}]
-set joinX [expr {$lastStub + 1.0}]
-set millerX [expr {$joinX + 1.5 + 15.6}]
-set millerY [expr {($channelBottom + $channelTop) / 2.0}]
+foreach strip {1 2 3} {
+    wire_n [dict get $rows N$strip] $strip
+    wire_p [dict get $rows P$strip] $strip
+}
+
+puts "ctia_core: Miller capacitor and the risers between the channels"
+# The Miller MIM lies over strips 2 and 3, its top level with the devices of strip 3 and its
+# left edge clear of the input pair, so that no inn wire lies under it
+set lastStub [tcl::mathfunc::max {*}[dict values $ends]]
+set millerRight [expr {$lastStub + 0.5}]
+set millerX [expr {$millerRight - 15.6}]
+set millerY [expr {[dict get $rails P3] + 3.95 - 22.6}]
+if {$millerRight - 31.2 < [lindex [dict get $centres M2] 0] + [half_width pinput] + 2.0} {
+    error "the Miller MIM reaches over the input pair"
+}
 place miller $millerX $millerY
-# bottom plate (nz) from the track through the plate margin
-set nzY [dict get $trackY nz]
-set nzX [expr {$millerX - 15.3}]
+# bottom plate (nz) down to its track through the plate margin
+set nzY [track_of nz N 3]
+set nzX [expr {$millerX + 15.3}]
 cut via3 $nzX $nzY
 square metal4 $nzX $nzY 0.4
 cut via4 $nzX $nzY
-reach nz $nzX
-# top plate (out) over to the join between the two out tracks
-rect metal6 [expr {$joinX - 0.82}] [expr {$millerY - 0.82}] [expr {$millerX - 14.0}] [expr {$millerY + 0.82}]
+reach nz $nzX 3
+
+# Risers on metal4 join each net that more than one channel carries; out comes first, under
+# the join to the Miller top plate. The trunks from the array reach channel 1 only later. The
+# tb risers sit between supply risers, since a vbp riser beside tb0 moved the bit 0 step.
+set riserX [expr {$millerRight + 1.5}]
+foreach net {out n1 tail vbp vdd tb1 vss tb0 vcm} {
+    set strips {}
+    foreach strip {1 2 3} {
+        if {[dict exists $reach [reach_key $net $strip]] || ($strip == 1 && $net in $trunkNets)} {
+            lappend strips $strip
+        }
+    }
+    if {[llength $strips] < 2} {
+        continue
+    }
+    set ys {}
+    foreach strip $strips {
+        set y [track_of $net N $strip]
+        lappend ys $y
+        cut via3 $riserX $y
+        reach $net $riserX $strip
+    }
+    if {$net eq "out"} {
+        set joinX $riserX
+        lappend ys $millerY
+        cut via3 $riserX [dict get $trackY out_top]
+        reach out_top $riserX
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$riserX - 0.1}] [expr {$low - 0.15}] [expr {$riserX + 0.1}] [expr {$high + 0.15}]
+    set riserX [expr {$riserX + 0.45}]
+}
+
+# top plate (out) over to the out riser
+rect metal6 [expr {$millerX + 14.0}] [expr {$millerY - 0.82}] [expr {$joinX + 0.82}] [expr {$millerY + 0.82}]
 square via5 $joinX $millerY 0.62
 square metal5 $joinX $millerY 0.62
 cut via4 $joinX $millerY
-rect metal4 [expr {$joinX - 0.1}] [expr {[dict get $trackY out] - 0.15}] [expr {$joinX + 0.1}] [expr {[dict get $trackY out_top] + 0.15}]
-cut via3 $joinX [dict get $trackY out]
-cut via3 $joinX [dict get $trackY out_top]
-reach out $joinX
-reach out_top $joinX
 
 puts "ctia_core: capacitor array"
 # Inner 7 x 11 grid, rows 3 to -3 from the top, columns -5 to 5, in a ring of dummies.
@@ -465,21 +583,29 @@ cut via3 $shieldX [dict get $trackY vss]
 reach vss $shieldX
 
 puts "ctia_core: channel tracks"
-foreach net $tracks {
-    if {![dict exists $reach $net]} {
-        continue
+foreach strip {1 2 3} {
+    foreach net [dict get $tracks $strip] {
+        set key [reach_key $net $strip]
+        if {![dict exists $reach $key]} {
+            continue
+        }
+        set xs [dict get $reach $key]
+        set y [dict get $levels $strip $net]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.6)}]
+        rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
-    set xs [dict get $reach $net]
-    set y [dict get $trackY $net]
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-    set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.6)}]
-    rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }
 
 puts "ctia_core: ports"
 foreach net {inn vcm out rst rst_b trim4 trim3 trim2 trim1 trim0 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vbp vdd vss} {
-    set xs [dict get $reach $net]
-    port_label $net [expr {[tcl::mathfunc::min {*}$xs]}] [dict get $trackY $net] metal3
+    foreach strip {1 2 3} {
+        set key [reach_key $net $strip]
+        if {[dict exists $reach $key]} {
+            port_label $net [tcl::mathfunc::min {*}[dict get $reach $key]] [dict get $levels $strip $net] metal3
+            break
+        }
+    }
 }
 # vbn is a port of the core that this OTA leaves unused
 set vbnX [expr {$rowStart - 0.6}]

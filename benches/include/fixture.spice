@@ -1,14 +1,13 @@
 * BETSI bench fixture
 
-* Supplies with their source resistance. The transients start with the supplies and the bias
-* lines near their levels and every other node at zero, the calibration source included, so
-* EN 2.5 us after VDD is the source's power-up. With fewer nodes preset, an earlier design
-* stalled early in 2 to 13 of 39 runs.
-.ic v(vdd)={vdd} v(vlogic)={vlogic} v(xchan.vbp)={vdd-1.1} v(xchan.vbc)={vdd-1.4}
-vvdd vdd_src 0 {vdd}
+* Supplies with their source resistance, ramped from zero over 1 us. Every node starts at
+* zero and EN rises 2.5 us after the supplies start, which is the channel's power-up. With the
+* supplies stepped up at the start and the calibration source's stacks at zero, ngspice
+* stopped on the stacks' inner nodes in 3 of 22 channel starts.
+vvdd vdd_src 0 pwl(0 0 1u {vdd})
 rvdd vdd_src vdd 1
 cvdd vdd 0 1n
-vvlogic vlogic_src 0 {vlogic}
+vvlogic vlogic_src 0 pwl(0 0 1u {vlogic})
 rvlogic vlogic_src vlogic 1
 cvlogic vlogic 0 1n
 

@@ -90,7 +90,7 @@ transistors over six cycles of its start-up count, which toggles more than integ
 (55.44 uW from VDD, 1.2 nW from VLOGIC in the channel, 1.01 uW for the logic). The calibration
 source's pin stage, biased whenever VDD is up, draws about 0.8 uA of it.
 
-The drawn core is 251.7 by 95.5 um (24,075 um2) and passes the kit's DRC and LVS
+The drawn core is 137.5 by 75.5 um (10,369 um2) and passes the kit's DRC and LVS
 (`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
 steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
 The step is 2.45 fF, not the specification's 2 fF, because the kit's smallest MIM is 2.15 fF
