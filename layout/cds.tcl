@@ -59,7 +59,7 @@ set ringInset [dict create N 0.46 P 0.77]
 set clampHalf [extent clampcap 2]
 set clampX $clampHalf
 set clampY $clampHalf
-set blockX [expr {2 * $clampHalf + 1.5}]
+set blockX [expr {2 * $clampHalf + 3.5}]
 
 # Hold capacitor under the N row and gate capacitor over the P row, each top plate taken on
 # TopMetal1 to a landing 1.5 um past its bottom plate. The hold capacitor keeps at least 5 um
@@ -244,6 +244,15 @@ set gateHalf [extent gatecap 2]
 set holdHalf [extent holdcap 2]
 # hold rises left of the N row to the sample switch, clear of its gate stub
 top_plate $holdCapX $holdCapY $holdHalf 1 [expr {$holdCapX - $holdHalf + 1.0}] $holdRiserX $holdTapY
+
+# Ground a Metal4 strip between the hold riser and the clamp capacitor. Without it the riser
+# took 0.19 fF from in and 0.15 fF from x, which kicked hold by about 8 mV when reset and
+# clamp returned after the sample, in proportion to the signal.
+set holdShieldX [expr {$blockX - 1.7}]
+set holdShieldBottom [expr {$holdCapY + $holdHalf + 0.5}]
+rect metal4 [expr {$holdShieldX - 0.15}] $holdShieldBottom [expr {$holdShieldX + 0.15}] [expr {[dict get $trackY vss] + 0.15}]
+cut via3 $holdShieldX [dict get $trackY vss]
+dict lappend reach vss $holdShieldX
 bottom_plate [expr {$holdCapX + $holdHalf - 0.3}] $holdCapY vss
 
 # gate drops between the P row's stubs, and the gate capacitor's bottom plate reaches on
