@@ -9,11 +9,12 @@ PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 DRAWN    := ctia_core cal_isrc cds colbuf bias comparator lvlup
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MERGED   := $(DRAWN:%=build/merged/%.spice)
 
 .PHONY: all netlists rtl layout picture test-rtl test-meas model-typical logic flow typical cal \
         model frame plots crossed test clean check-cal check-corner vref-window
 
-all: netlists rtl $(LAYOUTS)
+all: netlists rtl $(MERGED)
 
 # netlist each leaf cell
 netlists: $(NETLISTS)
@@ -42,6 +43,13 @@ build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "$<: no GDS written"; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
+
+# extracted netlist of each drawn cell with its parallel devices merged, which the channel's
+# benches simulate
+build/merged/%.spice: build/layout/%.gds build/cells/%.spice layout/merge_parallel.py
+	@mkdir -p build/merged
+	signoff extract $(if $(filter ctia_core,$*),signoff/core.toml,signoff/$*.toml) $*
+	$(PYTHON_EXE) layout/merge_parallel.py build/extracted/$*.spice $@
 
 # picture of each drawn cell for the documents
 picture: $(LAYOUTS)
@@ -95,13 +103,13 @@ LIGHT    ?= 0
 CORNER   ?= tt
 
 # whole channel at typical: calibration, then the signal and dark integrations
-typical: netlists rtl $(LAYOUTS)
+typical: netlists rtl $(MERGED)
 	$(PROGRESS) build/typical/$(STAMP) signoff sim $(CONFIG) channel --corner tt --at cf_skew=0 \
 	    --samples 0 --out build/typical/$(STAMP)
 
 # calibration with the fixed feedback capacitor off by CF_SKEW percent, and LIGHT amperes of
 # light during calibration (the dark by default)
-cal: check-cal netlists rtl $(LAYOUTS)
+cal: check-cal netlists rtl $(MERGED)
 	$(PROGRESS) build/cal/skew$(CF_SKEW)-$(STAMP) signoff sim $(CONFIG) channel --corner $(CORNER) \
 	    --at cf_skew=$(CF_SKEW) --at cal_light=$(LIGHT) --samples 0 --out build/cal/skew$(CF_SKEW)-$(STAMP)
 
@@ -109,12 +117,12 @@ check-cal:
 	@$(CHECK) skew '$(CF_SKEW)' light '$(LIGHT)' corner '$(CORNER)'
 
 # model fitted to the block runs at CORNER, against the whole channel on transistors
-model: check-corner netlists rtl $(LAYOUTS)
+model: check-corner netlists rtl $(MERGED)
 	$(PROGRESS) build/model/$(CORNER)-$(STAMP) signoff sim $(CONFIG) model --corner $(CORNER) \
 	    --samples 0 --out build/model/$(CORNER)-$(STAMP)
 
 # 36 x 80 channels on the model, with the mismatch that block runs at CORNER measure
-frame: check-corner netlists $(LAYOUTS)
+frame: check-corner netlists $(MERGED)
 	$(PROGRESS) build/frame/$(CORNER)-$(STAMP) signoff sim $(CONFIG) frame --corner $(CORNER) \
 	    --samples 0 --out build/frame/$(CORNER)-$(STAMP)
 
@@ -143,7 +151,7 @@ crossed: netlists
 	        > build/crossed-$$0-$$1.log 2>&1; grep -a "^$$0 $$1" build/crossed-$$0-$$1.log || echo "$$0 $$1: no figures, see build/crossed-$$0-$$1.log"'
 
 # everything from source, the own tests, then sign-off on every configuration
-test: netlists rtl $(LAYOUTS)
+test: netlists rtl $(MERGED)
 	tclsh tests/run_tests.tcl
 	$(MAKE) --no-print-directory test-rtl
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

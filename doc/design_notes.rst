@@ -797,3 +797,84 @@ without its tap. ``comparator_block`` failed its operating point at ss_cold once
 0.307 V; nodesets did not help, and the 5000 iterations that the bench had before the last cut
 of its CPU time find it at every corner.
 
+
+Drawn leaf cells
+----------------
+
+Each leaf cell is drawn by its own Magic script in ``layout/`` with the kit's device
+generators, and each is signed off alone by its configuration in ``signoff/`` (DRC, LVS and one
+row on the extracted netlist). What failed on the way, with its fix:
+
+- Calibration source. The 4 x 10 um units failed pSD.i1 with their gate contacted at one end
+  only, as the core's did, so both ends are contacted. A 0.3 um Metal1 square at a gate contact
+  came within 0.165 um of the guard ring (M1.b); the gates take the core's 0.29 x 0.21 um patch
+  with a bare Via1. The l = 2 um cascodes have another contact pitch, so their rings must not
+  overlap the long units' rings; a 0.4 um gap lets the thick-oxide marks overlap and merge
+  (TGO.e) where 1.4 um would have kept them apart. An extra Via1 on a source strip overlapped the
+  generator's own (V1.a, V1.b), so that strip takes Via2 alone.
+- CDS. In the first drawing the gate capacitor sat 2 um of TopMetal1 from the hold capacitor
+  and the hold stub ran beside gate stubs: 0.48 fF from ``gate`` to ``hold``, and the pedestal's
+  change over the swing was 16.6 mV at tt, because the injected charge follows the moment the
+  switch turns off, which follows the held level. The gate capacitor now stands above the P row
+  and ``hold`` leaves the sample switch sideways onto a riser of its own (0.028 fF, 2.5 mV). The
+  0.3 um sample switch has no room for a Via1 inside a guard ring, and without its second gate
+  contact the ring's pSD came within 0.4 um of the gate (pSD.j1), so it has no ring of its own
+  and its neighbours' rings tie its body.
+- Comparator. Contacts stepped aside by their distance from the device centre caught the
+  middle source strip of the two-finger devices and joined it to the gate (LVS: ``inp`` and
+  ``vref`` shorted); only single-finger devices step aside now. With each net on its own track
+  packed from the left, ``rep`` ran beside ``p2`` (31 fF) and beside the latch node ``a1``
+  (11 fF), the strobe kicked the replica's input, and a scratch staircase deck read an offset
+  beyond 4 mV. Each differential pair (p1/p2, inp/rep, a1/a2, o1/o2) now runs on neighbouring
+  tracks over one span, with vss tracks between the pairs. When the cell was drawn smaller,
+  latch PMOS without rings read three of the -0.8 mV steps wrong at ff_hot (their diffusion
+  sat unequally beside ``tail`` and ``a1``), so they keep their rings; a vss track that ended
+  beside ``p1`` alone gave -0.95 mV at tt until it spanned both; and shield drops placed past the
+  end of the vss track left vss open in LVS. Switches turned round to share diffusion put
+  ``tail`` beside ``a1`` and moved the offset to +0.85 mV, and were turned back.
+- Level shifter. Its thin-oxide gate contacts need their own Metal1 widening and via pads
+  (M1 area), and its shared tap strips must stay 0.4 um beyond the gates' implant (pSD.i1,
+  pSD.j1).
+- Magic exits 0 when its script fails and leaves the last GDS in place, so a broken script
+  passed ``make`` unseen; the rule now deletes the GDS first and stops when none is written.
+
+Power-up of the transient benches
+---------------------------------
+
+With the calibration source drawn, its schematic lost the 5 fF estimates of strap wiring
+(Calibration source and the reference pin's capacitance). The extraction gives each inner
+stack node 2.6 to 5.5 fF of wiring, but mostly to ``vdd``, ``g`` and the other stack's node
+beside it, and only 0.1 to 1.2 fF to ``vss``. With the supplies stepped up at the start and the
+stacks at zero, the first 6 us of the 22 channel starts then stopped with 'timestep too small' in
+3 (tt -15, tt sample 5 and ff_cold nominal, with the core and the source extracted). The
+fixture now ramps VDD and VLOGIC from zero over 1 us with every node at zero, and EN rises at
+2.5 us as before: no channel start stopped in 23 (every cell extracted), and the calibration source then powers up as it does
+in a real power-up, with its gate pulled up by the follower load as VDD rises. ``pretrim`` and
+``inl`` still stopped on ``inn`` at ss_cold (1 of 15 and 1 of 5), where their sequencer held
+bias_en and the trim lines at VLOGIC from the start, above the ramping logic supply; held
+levels that rise with the supply ran every start of both (20).
+
+Clamp capacitor's plates
+------------------------
+
+The CDS schematic had the clamp capacitor's top plate on ``in`` and its bottom plate on ``x``.
+Drawn that way, the 40 um bottom plate put 17.9 fF from ``x`` to the substrate, and the CDS gain
+fell from 0.979 on the schematic to 0.969 to 0.971 for a 1.4 V step on the extracted cell. The
+top plate is now on ``x`` and the bottom plate on ``in``, which the OTA drives: ``x`` has 6.7 fF
+to ``vss`` (mostly the top plate's fringe) and 12.4 fF in all, and the gain is 0.974 to 0.975 at
+1.4 V and 0.979 to 0.982 at 0.1 V (``cds_block`` on the extracted cell, each corner). Times the
+follower's 0.999 that stays just under the 0.975 that the trim-range budget assumed for steps
+of 0.5 V and more; the search's codes show the range that is left (Results in the README).
+
+Hold disturbed after the sample
+-------------------------------
+
+On the channel with every cell extracted, OUT moved by 7.9 mV between 0.5 us after the sample
+switch opened and the read 5 us later, where the schematic had moved 0.009 mV, and the gain at
+tt moved by -0.7 % (``channel`` at tt). The hold riser ran up the clamp capacitor's edge and
+took 0.19 fF from ``in`` and 0.15 fF from ``x``. When reset and clamp close after the sample,
+``in`` and ``x`` step back by the signal, so the kick on ``hold`` follows the signal, and the
+search does not see it, because the comparator judges ``hold`` before they close. A grounded
+Metal4 strip now stands between the riser and the capacitor: 0.011 fF from ``in`` and 0.081 fF
+from ``x`` remain, mostly at the sample switch's own contacts, and OUT moves by 2.5 mV (-0.62 %
+at tt where the schematic gave -0.39 %).

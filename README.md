@@ -19,9 +19,10 @@ blocks are sg13_hv MOS at 3.3 V and the logic is sg13g2_stdcell at 1.2 V.
  CLK, EN, INTEGRATE ->[betsi_ctrl, 1.2 V]-> lvlup x12 -> rst, clamp, sample, cal_on, strobe, bias_en, cmp_en, trim[4:0]
 ```
 
-Every block is on transistors. The core (the OTA with its feedback and trim MIMs in one
-common-centroid array) is drawn in Magic and signed off on its own, and the channel benches
-simulate its extracted netlist; the other blocks are schematics. A real-number model of the
+Every block is on transistors, and every leaf cell is drawn in Magic by a script of its own,
+signed off alone (DRC, LVS and a row on its extracted netlist) and simulated in the channel's
+benches as extracted. The cells are not yet assembled into one channel layout, so the routes
+between them carry estimated loads. A real-number model of the
 channel, driven by the control logic itself, is fitted to block runs at every corner and images
 a frame of 36 by 80 channels. The logic goes through the kit's stock OpenROAD flow. What is not
 built or not met stands in `signoff/pending`, which every test run prints. The datasheet,
@@ -127,9 +128,8 @@ KLayout, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl), a Pytho
 klayout module (`$PYTHON_EXE`, else `python3`) and the IHP SG13G2 PDK under `$PDK_ROOT`. You
 also need `signoff`, the sign-off command of this kind of machine: `make test` runs it on every
 configuration in `signoff/`, and only a run whose last line is `SIGNOFF PASS` is signed off.
-Both configurations end with `SIGNOFF PASS`. The pending list holds the CPU time of a whole run,
-a project requirement that signoff does not check, the two stretch limits that are missed, and
-the leaf cells that are not drawn yet.
+Every configuration ends with `SIGNOFF PASS`. The pending list holds what is still open, each
+with its reason.
 
 ```
 make typical      # build, then the whole channel at typical: calibration, then integrations
@@ -149,8 +149,8 @@ make test         # build, the own tests, then signoff run on every configuratio
 | `make logic` | the logic bench: the search bench around the model and the reset test in Icarus |
 | `make flow` | the control logic through the kit's OpenROAD flow and OpenSTA at slow and fast (about 3 CPU-minutes) |
 | `make plots` | the datasheet's plots in `doc/` from the last `signoff run signoff/betsi.toml` (installs gnuplot if missing) |
-| `make layout` | draws the core with `layout/ctia_core.tcl` in Magic, then DRC, LVS and extraction through `signoff` |
-| `make picture` | redraws `doc/ctia_core_layout.png` from the drawn core |
+| `make layout` | draws every leaf cell with its script in `layout/` in Magic, then DRC, LVS and extraction of each through its configuration in `signoff/` |
+| `make picture` | redraws `doc/CELL_layout.png` for every drawn cell |
 | `make netlists` | netlists `cells/*.sch` with xschem into `build/cells/` |
 | `make rtl` | compiles the control logic for ngspice's d_cosim into `build/ctrl/` |
 | `make test-rtl` | the self-checking Icarus testbench of `betsi_ctrl` |
@@ -229,24 +229,26 @@ crossed corners included (`cds_block`). T_int is measured to the fall of that ga
 | Path | Contents |
 |---|---|
 | `cells/*.sch` | leaf cells: `ctia_core`, `cds`, `colbuf`, `cal_isrc`, `comparator`, `lvlup`, `bias` |
-| `layout/` | `ctia_core.tcl`, the Magic script that draws the core, and the scripts that mark its resistor and draw its picture |
-| `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated wire loads of the blocks that are not drawn |
+| `layout/` | one Magic script a leaf cell (`ctia_core.tcl`, `cal_isrc.tcl`, `cds.tcl`, `colbuf.tcl`, `bias.tcl`, `comparator.tcl`, `lvlup.tcl`), the kit steps that they share (`kit_steps.tcl`), and the scripts that mark resistors and draw the pictures |
+| `top/betsi_channel.spice` | the channel: the leaves, twelve level shifters and estimated loads of the routes between cells |
 | `rtl/` | `betsi_ctrl.sv` and its d_cosim wrapper |
 | `model/` | the real-number model, one module a file, its frame top and their Tcl drivers, and the VREF window script |
 | `flow/` | the OpenROAD flow script for `betsi_ctrl`, its configuration, constraints and timing scripts |
 | `benches/` | the transistor benches, their fixture, `blocks/` for each leaf cell, the model's block runs (`fit.tcl`, `model/`), the model, frame and logic benches, the power bench with the logic's own deck, the calibration source's loop bench, and the make targets' variable check and run wrapper (`check_args.tcl`, `progress.tcl`) |
 | `benches/meas/` | measurement scripts in Tcl |
-| `signoff/` | the locked limits, the channel's configuration, the core's (`core.toml`), the crossed corners (`crossed/`) and the pending list |
+| `signoff/` | the locked limits, the channel's configuration, one configuration a drawn cell (`core.toml` for the core, `CELL.toml` for the others), the crossed corners (`crossed/`) and the pending list |
 | `tests/` | Tcl tests of the measurements and drivers, the logic testbenches, and the planted faults |
-| `doc/` | the datasheet and its plots (`plots.tcl`), the model and logic-flow documents, the design review table, the design notes, the crossed-corner runs and the picture of the core |
+| `doc/` | the datasheet and its plots (`plots.tcl`), the model and logic-flow documents, the design review table, the design notes, the crossed-corner runs and a picture of each drawn cell |
 
 ## Verification
 
 `signoff run signoff/betsi.toml` runs every bench at the five corners of the limits file (tt,
 ss_cold, ss_hot, ff_cold, ff_hot), the `channel` bench also with the fixed capacitor skewed by
 -15 and +15 % and in eight seeded mismatch samples at tt, the logic and flow benches once, and
-the planted faults. The core (`ctia_core`) is simulated as extracted from its layout, with its
-own wiring; the other cells are schematics with estimated wire loads. The noise figure is an
+the planted faults. Every leaf cell is simulated as extracted from its layout, with its own
+wiring, and the routes between cells carry estimated loads at the top level (3 fF on `hold`,
+20 fF on `vbp` and on `vbc`). The kit's buffers on EN and INTEGRATE are simulated from the
+kit's netlist, which is why signoff labels the channel's rows "met on the schematic". The noise figure is an
 estimate from .noise, because ngspice has no periodic noise analysis: the CTIA's output noise in
 integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, the track-mode noise
 of `hold` is added, and the dark current's shot noise enters as a resistor of 2kT/(qI) from
@@ -261,7 +263,7 @@ which LVS must catch.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `channel` | from zero, with the supplies and bias lines preset near their levels and the calibration source at zero, EN at 2.5 us, bias start-up, calibration in the dark, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, code_at_limit, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample), out_settle_200ns_mv and out_settle_500ns_mv (OUT after the sample switch opens) |
+| `channel` | from zero, with the supplies ramped over 1 us and every node at zero, EN at 2.5 us, bias start-up, calibration in the dark, then a 1 nA and a dark integration of 100 us, each time-gated after an excitation pulse | gain_error_pct (at OUT, from the difference of the two held values over the measured T_int), cal_time_us, code, code_at_limit, t_int_us, settle_mv (the CTIA output's change in the 2 us after the last trial's sample), out_settle_200ns_mv and out_settle_500ns_mv (OUT after the sample switch opens) |
 | `pretrim` | the same integrations at code 12, with no calibration | gain_error_pct |
 | `power` | calibration, then one integration, both supplies with the bias reference; then the logic synthesised onto the kit's cells (`benches/gates_to_spice.tcl`), on transistors over six cycles of its start-up count (`power_logic.sp`) | power_uw (the sum), power_vdd_uw, power_vlogic_uw, power_logic_uw |
 | `inl` | eight integrations from 0 to 1.42 nA, each read after the sample switch opens; best-fit line | inl_pct |
