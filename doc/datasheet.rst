@@ -195,8 +195,8 @@ Performance
 
 The table gives every row of the specification and the project's own rows, with the worst value
 at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
-``.ci/run`` on commit 282f36f). The transistor benches simulate the core as extracted from its
-layout and the other blocks from their schematics with estimated wire loads; the gain error
+``.ci/run`` on commit 282f36f). The transistor benches simulate every leaf cell as extracted from its
+layout, with the routes between cells as estimated loads; the gain error
 row's worst is over the three fixed-capacitor skews, and the mismatch row's over eight seeded
 samples at tt. The model and frame rows come from the real-number model fitted to block runs at
 the same corner. Every figure below comes from the same run unless another is named.
@@ -419,10 +419,56 @@ Signal range and timing
        of at least 95.4 deg at 0.2 pF and the gate follower at least 63.8 deg
        (``cal_isrc_loops``); a 1 % step of IREF overshoots by at most 4.0 % (``cal_isrc_block``)
 
-The core is 137.5 by 75.5 um (10,369 um2), and its OTA has a DC gain of at least 105 dB on the
-extracted layout (``signoff run signoff/core.toml``). The control logic is 152 cells in a 60.0 by
-56.7 um core, routed with no violation (``flow``). The other blocks are not drawn yet, so the
-channel's area is not known.
+Every leaf cell is drawn in Magic and signed off alone (DRC, LVS and a row on its extracted
+netlist). The areas below are the cells' bounding boxes; the cells are not yet placed together,
+so the routes between them are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Aim
+   * - ``ctia_core``
+     - 137.5 x 75.4 um
+     - 10,369 um2
+     - 8,000 um2
+   * - ``cal_isrc``
+     - 28.5 x 101.7 um
+     - 2,898 um2
+     - 3,000 um2
+   * - ``comparator``
+     - 117.6 x 26.9 um
+     - 3,164 um2
+     - 2,500 um2
+   * - ``cds``
+     - 58.1 x 41.2 um
+     - 2,395 um2
+     - 3,000 um2
+   * - ``colbuf``
+     - 58.5 x 5.3 um
+     - 311 um2
+     - 400 um2
+   * - ``bias``
+     - 30.9 x 15.3 um
+     - 474 um2
+     - 600 um2
+   * - ``lvlup``, twelve
+     - 12.4 x 7.7 um each
+     - 1,140 um2
+     - 1,200 um2
+   * - ``betsi_ctrl``
+     - 60.0 x 56.7 um (``flow``, 152 cells, routed with no violation)
+     - 3,402 um2
+     -
+   * - Total before the routes between cells
+     -
+     - 24,153 um2
+     - 25,000 um2
+
+The OTA has a DC gain of at least 105 dB on the extracted core (``signoff run
+signoff/core.toml``).
 
 Curves
 ------
@@ -464,7 +510,36 @@ The plots below are made by ``doc/plots.tcl`` (``make plots``) from the same run
 
    The drawn core: the common-centroid array of 30 fixed and 31 trim units in its ring of
    dummies at the left, the OTA and its switches in three strips at the right, and the Miller
-   capacitor over the upper two, with a 20 um scale bar (``make picture``).
+   capacitor over the upper two (``make picture``, as every picture below).
+
+.. figure:: cal_isrc_layout.png
+
+   The calibration source: the reference and output stacks interleaved unit by unit in two
+   columns with dummies at both ends, the 1 pF MIM over the upper rows, and the pin stage,
+   follower and steering pair above.
+
+.. figure:: comparator_layout.png
+
+   The comparator: the replica follower drawn as the column follower's twin, the input and
+   latch pairs in common centroid, and the differential nets on shielded neighbouring tracks.
+
+.. figure:: cds_layout.png
+
+   The CDS: the 2.4 pF clamp capacitor with its top plate on ``x``, the switches beside it, the
+   hold capacitor below and the sample switch's gate capacitor above.
+
+.. figure:: colbuf_layout.png
+
+   The column follower in its own n-well tied to its source, beside its cascoded load.
+
+.. figure:: bias_layout.png
+
+   The bias cell: the mirror outputs on both sides of the diode, the PMOS diodes beside their
+   enable switches.
+
+.. figure:: lvlup_layout.png
+
+   The level shifter, placed twelve times.
 
 Model, frame and logic
 ----------------------
@@ -497,14 +572,14 @@ Limitations
 - The read noise is an estimate from .noise: ngspice has no periodic noise analysis. The CTIA's
   output noise in integration is weighted by the CDS transfer 4 sin^2(pi f T) with T = 1 ms, and
   the track-mode noise of ``hold`` and the dark current's shot noise are added.
-- Only the core is drawn. The other blocks are simulated from their schematics with estimated
-  wire loads, the calibration stacks' straps among them.
+- The cells are drawn and extracted one by one but not yet placed together: the routes between
+  them carry estimated loads (3 fF on ``hold``, 20 fF on ``vbp`` and on ``vbc``), and the
+  channel's area is the sum of the cells' and the logic's.
 - The stretch limits are missed: 1.82 % gain error at one point of fifteen (ss_hot, +15 %) and
   0.65 mV of noise (ss_hot). The pending list gives the reasons.
 - The trim step is 2.45 fF, not 2 fF: the kit's smallest MIM is 2.15 fF before any wiring (Design
   notes, Trim step of 2 fF). The gain after calibration therefore lies within about half a step
   (1.16 to 1.36 %) of 10 mV/pA, and where the target falls near a code boundary, mismatch
   splits a frame between two codes.
-- The channel bench starts the calibration source from zero with the supply already up. A
-  supply that rises within a few microseconds is covered by ``cal_isrc_block``, whose supply
-  ramps over 5 us; a slower rise has not been simulated.
+- The channel bench ramps the supplies from zero over 1 us and ``cal_isrc_block`` over 5 us; a
+  slower rise has not been simulated.

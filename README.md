@@ -91,12 +91,31 @@ transistors over six cycles of its start-up count, which toggles more than integ
 (55.44 uW from VDD, 1.2 nW from VLOGIC in the channel, 1.01 uW for the logic). The calibration
 source's pin stage, biased whenever VDD is up, draws about 0.8 uA of it.
 
-The drawn core is 137.5 by 75.5 um (10,369 um2) and passes the kit's DRC and LVS
-(`signoff run signoff/core.toml`). Its extracted fixed capacitor is 71.2 fF at tt and its bit
-steps are 2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF.
-The step is 2.45 fF, not the specification's 2 fF, because the kit's smallest MIM is 2.15 fF
-before any wiring (design notes, Trim step of 2 fF). The control logic is 152 cells in a core of
-60.0 by 56.7 um (`flow`). The other cells are not drawn yet, so the channel's area is not known.
+Every leaf cell is drawn and passes the kit's DRC and LVS in its own configuration. The areas
+are the cells' bounding boxes (signoff's CELL.area_um2); the channel's cells are not yet placed
+together, so the routes between them are not drawn.
+
+| Cell | Size | Area | Aim |
+|---|---|---|---|
+| `ctia_core` | 137.5 x 75.4 um | 10,369 um2 | 8,000 um2 |
+| `cal_isrc` | 28.5 x 101.7 um | 2,898 um2 | 3,000 um2 |
+| `comparator` | 117.6 x 26.9 um | 3,164 um2 | 2,500 um2 |
+| `cds` | 58.1 x 41.2 um | 2,395 um2 | 3,000 um2 |
+| `colbuf` | 58.5 x 5.3 um | 311 um2 | 400 um2 |
+| `bias` | 30.9 x 15.3 um | 474 um2 | 600 um2 |
+| `lvlup`, twelve | 12.4 x 7.7 um each | 1,140 um2 (95 each) | 1,200 um2 (100 each) |
+| `betsi_ctrl` (`flow`) | 60.0 x 56.7 um | 3,402 um2 | |
+| Total before the routes between cells | | 24,153 um2 | 25,000 um2 |
+
+The core was redrawn in three strips beside its unchanged capacitor array (design notes,
+Floorplan of the core); its extracted fixed capacitor is still 71.2 fF at tt and its bit steps
+2.45, 4.90, 9.55, 19.10 and 37.96 fF (`ctia_core_caps`), so code 12 gives 99.9 fF. The step is
+2.45 fF, not the specification's 2 fF, because the kit's smallest MIM is 2.15 fF before any
+wiring (design notes, Trim step of 2 fF). The core stays over its aim, and the comparator, because its
+latch PMOS keep their own rings (design notes, Drawn leaf cells). The space below the core's
+array can't be reached without crossing the array's trunks or coming within Magic's 8 um
+coupling halo of `inn`. The routes between the cells
+will add to the total; the pending list holds the assembly.
 
 The last whole clean-clone run of `.ci/run`, on 9e2b640, ran alone and took 13.1 minutes on 8
 cores and 81.0 CPU-minutes (user 80.1 min, system 0.8 min), with both configurations at SIGNOFF
@@ -256,10 +275,26 @@ of `hold` is added, and the dark current's shot noise enters as a resistor of 2k
 driven straight from the bridges into the level shifters; `power` then runs the logic alone,
 synthesised by Yosys onto the kit's cells, on their transistors, and adds its supply.
 
-`signoff run signoff/core.toml` judges the drawn core alone: zero errors in the kit's DRC deck, an
-LVS match of the extracted layout against `cells/ctia_core.sch`, and the OTA's DC gain on the
-extracted netlist. Its planted fault wires one trim unit to the wrong bit in the layout script,
-which LVS must catch.
+Each drawn cell has a configuration of its own, which judges it alone: zero errors in the kit's
+DRC deck, an LVS match of the extracted layout against its schematic, and one row from a short
+bench on Magic's extracted netlist at the five corners. The channel's benches simulate the same
+extraction with its parallel devices merged into one device each (`layout/merge_parallel.py`,
+built by make into `build/merged/`), which signoff matches against the schematic before it
+simulates it.
+
+| Configuration | Row on the cell alone (bench) | Limit |
+|---|---|---|
+| `signoff/core.toml` | OTA DC gain in reset, loaded by the clamp capacitor (`ctia_core_gain`) | at least 70 dB |
+| `signoff/cal_isrc.toml` | output current at the first trial against its settled value, from power-up, 0.2 and 10 pF on the pin, bias tap ideal (`cal_isrc_first_trial`) | at most 0.1 % |
+| `signoff/comparator.toml` | wrong decisions for steps of 0.8 mV either side of VREF, alone and after large decisions (`comparator_decisions`) | 0 |
+| `signoff/cds.toml` | change of the `hold` pedestal over the swing (`cds_pedestal`) | at most 4.2 mV |
+| `signoff/colbuf.toml` | follower gain over the CDS swing (`colbuf_gain`) | at least 0.995 |
+| `signoff/bias.toml` | worst error of the bias currents and the always-on tap against their design values (`bias_currents`) | at most 5 % |
+| `signoff/lvlup.toml` | delay, worst edge, at the corner's VLOGIC (`lvlup_delay`) | at most 10 ns |
+
+Two planted faults guard the layouts: `trim_unit_on_wrong_bit.patch` wires one trim unit to the
+wrong bit in the core's script, and `colbuf_well_on_vdd.patch` ties the column follower's n-well
+to VDD instead of its source; LVS must catch each.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -286,6 +321,6 @@ and `trim_in_range` are the project's own, beside the locked rows, and `power_an
 to a copy: `miller_on_diode_node.patch` returns the OTA's Miller branch to the mirror's diode
 node in both the schematic and the layout script, so that LVS still matches, and `loop` must
 fail its phase margin in reset; `small_mirror_devices.patch` draws the calibration mirror's
-stacks from units of a hundredth of the area, and `frame` must find the gain spread over its
-limit; `search_keeps_wrong_decision.patch` keeps a trial bit on the wrong comparator decision,
+stacks from units of a hundredth of the area, in the schematic and the layout script alike, and
+`frame` must find the gain spread over its limit; `search_keeps_wrong_decision.patch` keeps a trial bit on the wrong comparator decision,
 and `logic` must count failures.
