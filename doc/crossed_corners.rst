@@ -8,7 +8,8 @@ netlists of every cell, the core included, no mismatch). These runs are outside 
 below come from the last ``make crossed`` run, made before the calibration source gained its
 regulated-cascode pin stage, the bias cell its always-on tap and VREF its value of 0.303 V;
 ``make crossed`` has not been run on those cells yet, so the calibration source's rows below
-describe its earlier design.
+describe its earlier design. The crossed configuration simulates schematics, so the drawn
+cells' extracted netlists have not been run at these corners either.
 
 .. list-table::
    :header-rows: 1

@@ -195,7 +195,7 @@ Performance
 
 The table gives every row of the specification and the project's own rows, with the worst value
 at each corner, from the last whole sign-off run (``signoff run signoff/betsi.toml`` in
-``.ci/run`` on commit 282f36f). The transistor benches simulate every leaf cell as extracted from its
+``.ci/run`` on commit 1675cb4). The transistor benches simulate every leaf cell as extracted from its
 layout, with the routes between cells as estimated loads; the gain error
 row's worst is over the three fixed-capacitor skews, and the mismatch row's over eight seeded
 samples at tt. The model and frame rows come from the real-number model fitted to block runs at
@@ -213,33 +213,39 @@ The search ends at these codes, calibrating in the dark (``channel``):
      - cf_skew 0
      - cf_skew +15 %
    * - tt
-     - 15, +0.77 %
-     - 11, -0.39 %
-     - 6, +0.97 %
+     - 15, +0.57 %
+     - 11, -0.59 %
+     - 6, +0.75 %
    * - ss_cold
-     - 12, +0.08 %
-     - 8, -0.28 %
-     - 4, -0.63 %
+     - 12, -0.11 %
+     - 8, -0.47 %
+     - 3, +1.67 %
    * - ss_hot
-     - 12, +0.04 %
-     - 8, -0.30 %
-     - 3, +1.82 %
+     - 12, -0.14 %
+     - 7, +1.99 %
+     - 3, +1.62 %
    * - ff_cold
-     - 20, -1.03 %
-     - 14, +1.14 %
-     - 10, -0.83 %
+     - 19, +0.79 %
+     - 14, +0.89 %
+     - 10, -1.11 %
    * - ff_hot
-     - 19, +1.00 %
-     - 14, +1.09 %
-     - 10, -0.88 %
+     - 19, +0.74 %
+     - 14, +0.82 %
+     - 9, +1.15 %
 
-The eight mismatch samples at tt all end on code 11, from -0.27 to -0.60 %. The model ends on
+The eight mismatch samples at tt all end on code 11, from -0.36 to -0.74 %. The model ends on
 the same code as the transistors at every corner, and its calibrated gain differs from theirs by
-at most 0.16 % (``model``). Codes 3 to 20 are used, so the array keeps three codes in hand at
-its low end and eleven at its high end.
+at most 0.15 % (``model``). Codes 3 to 19 are used, so the array keeps three codes in hand at
+its low end and twelve at its high end. Four points end one code lower than they did with the
+cells other than the core simulated from their schematics (Design notes, Rows with every cell
+extracted).
 
 Gain error budget
 ~~~~~~~~~~~~~~~~~
+
+The terms below were measured on the run on 282f36f, where only the core was extracted; they
+were not measured again with every cell extracted, where the kick on ``hold`` after the sample
+adds about -0.2 % (Design notes, Hold disturbed after the sample).
 
 The search trims the CDS gain, the OTA's finite gain and the calibration current's window out,
 because the reference charge passes through all of them; what is left is the rounding to a code
@@ -263,7 +269,7 @@ and the terms that differ between the calibration step and an integration.
      - 0.79 to 0.97 %, absorbed by VREF except its spread of 0.18 %
      - ``model`` (``cds_in_loop``, ``ctia_core_block``)
    * - Calibration current at the first trial
-     - at most 0.039 %
+     - at most 0.035 % (0.039 % on 282f36f)
      - ``cal_isrc_block`` (0.2 and 10 pF, from power-up and after an EN cycle)
    * - Step still settling at the sample
      - 0.65 to 1.03 mV at the CTIA output, 0.05 to 0.08 % of the step
@@ -279,9 +285,9 @@ and the terms that differ between the calibration step and an integration.
        ``hold``), with the capacitor units' 0.67 % in the frame
      - ``frame`` (sigmas of 40 mirrors and 16 comparators at each corner)
 
-The worst point of the fifteen is +1.82 % (ss_hot, +15 %), where the search ended one code low,
-and the eight mismatch samples at tt span -0.27 to -0.60 %. The frame's spread after
-calibration is 0.50 to 0.82 % rms (``frame``, model).
+With every cell extracted, the worst point of the fifteen is +1.99 % (ss_hot, nominal), where
+the search ended one code low, and the eight mismatch samples at tt span -0.36 to -0.74 %. The
+frame's spread after calibration is 0.11 to 1.19 % rms (``frame``, model).
 
 Noise and power budgets
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,28 +304,32 @@ kT/C and the column follower's own).
      - ``hold`` and follower
      - Total
    * - tt
-     - 0.51 mV
-     - 0.33 mV
-     - 0.61 mV
-   * - ss_cold
-     - 0.55 mV
-     - 0.31 mV
-     - 0.63 mV
-   * - ss_hot
-     - 0.53 mV
-     - 0.36 mV
-     - 0.65 mV
-   * - ff_cold
-     - 0.48 mV
+     - 0.49 mV
      - 0.32 mV
-     - 0.57 mV
-   * - ff_hot
+     - 0.59 mV
+   * - ss_cold
      - 0.52 mV
-     - 0.37 mV
-     - 0.64 mV
+     - 0.30 mV
+     - 0.60 mV
+   * - ss_hot
+     - 0.52 mV
+     - 0.35 mV
+     - 0.62 mV
+   * - ff_cold
+     - 0.46 mV
+     - 0.31 mV
+     - 0.56 mV
+   * - ff_hot
+     - 0.51 mV
+     - 0.36 mV
+     - 0.62 mV
 
 The supply current of each block in integration comes from its operating point with each block
-on a probe of its own (``power_blocks``); the bias reference is drawn from VDD. The logic's
+on a probe of its own (``power_blocks``); the bias reference is drawn from VDD. The table is
+from the run on 282f36f, with the cells other than the core from their schematics. With every
+cell extracted the static power is 55.3, 49.8, 60.9 and 60.8 uW at tt, ss_hot, ff_cold and
+ff_hot, and the operating point at ss_cold converges only through ngspice's transient fallback,
+which leaves the integrator railed, so that corner has no valid figure (pending list). The logic's
 share is from its synthesised cells on their transistors over six cycles of its start-up count,
 at tt only (``power``), an upper bound for integration.
 
@@ -406,8 +416,10 @@ Signal range and timing
    * - Full-scale photocurrent
      - 140 pA for 1 ms, 1.4 nA for 100 us (``inl`` integrates up to 1.42 nA over 100 us)
    * - OUT after the sample switch opens
-     - within 0.52 mV of its held level 0.2 us later and within 0.07 mV 0.5 us later (``channel``,
-       worst at the fast corners); read OUT 0.5 us or more after the sample
+     - 2.2 to 3.2 mV from the level read 5 us later at 0.2 us, and 2.3 to 2.9 mV at 0.5 us
+       (``channel``): OUT has settled by 0.2 us, and reset and clamp closing one cycle after the
+       sample then move ``hold`` by that much, in proportion to the signal (Design notes, Hold
+       disturbed after the sample); read OUT at a fixed time after the sample
    * - Summing node leakage, reset open
      - sourced into ``inn``: -0.003 pA (tt), -0.003 pA (ss_cold), +0.11 pA (ss_hot), +0.004 pA
        (ff_cold), +0.23 pA (ff_hot), from the reset PMOS's drain junction (``ctia_core_leak``,
@@ -416,7 +428,7 @@ Signal range and timing
      - 123.5 us after EN at every corner (``channel``)
    * - Reference pin ``iref``
      - 0.49 V (ff_hot) to 0.66 V (ss_cold), 0.2 to 10 pF; its regulated cascode has a phase margin
-       of at least 95.4 deg at 0.2 pF and the gate follower at least 63.8 deg
+       of at least 88.9 deg at 0.2 pF and the gate follower at least 63.8 deg
        (``cal_isrc_loops``); a 1 % step of IREF overshoots by at most 4.0 % (``cal_isrc_block``)
 
 Every leaf cell is drawn in Magic and signed off alone (DRC, LVS and a row on its extracted
@@ -575,8 +587,8 @@ Limitations
 - The cells are drawn and extracted one by one but not yet placed together: the routes between
   them carry estimated loads (3 fF on ``hold``, 20 fF on ``vbp`` and on ``vbc``), and the
   channel's area is the sum of the cells' and the logic's.
-- The stretch limits are missed: 1.82 % gain error at one point of fifteen (ss_hot, +15 %) and
-  0.65 mV of noise (ss_hot). The pending list gives the reasons.
+- The stretch limits are missed: gain error over 1.5 % at three points of fifteen (worst 1.99 %,
+  ss_hot, nominal) and 0.62 mV of noise (ss_hot). The pending list gives the reasons.
 - The trim step is 2.45 fF, not 2 fF: the kit's smallest MIM is 2.15 fF before any wiring (Design
   notes, Trim step of 2 fF). The gain after calibration therefore lies within about half a step
   (1.16 to 1.36 %) of 10 mV/pA, and where the target falls near a code boundary, mismatch

@@ -878,3 +878,88 @@ search does not see it, because the comparator judges ``hold`` before they close
 Metal4 strip now stands between the riser and the capacitor: 0.011 fF from ``in`` and 0.081 fF
 from ``x`` remain, mostly at the sample switch's own contacts, and OUT moves by 2.5 mV (-0.62 %
 at tt where the schematic gave -0.39 %).
+
+Rows with every cell extracted
+------------------------------
+
+Every locked row is met at every corner with every cell extracted (``signoff run
+signoff/betsi.toml`` on 16a6ca1, the tree of the clean-clone run on 1675cb4). Against the run on
+9e2b640, whose benches simulated the core as extracted and the other cells from their
+schematics:
+
+- The search ends one code lower at four of the fifteen points (ss_cold +15 %, ss_hot nominal,
+  ff_cold -15 %, ff_hot +15 %), and the gain error's worst rose from 1.82 % (ss_hot, +15 %) to
+  1.99 % (ss_hot, nominal, code 7). The extracted cells move the search's threshold against
+  the readout: the kick on ``hold`` after the sample (Hold disturbed after the sample) lowers
+  the read gain by about 0.2 %, and the extracted CDS gain and pedestal move where each trial
+  falls against VREF. VREF stays at 0.303 V, where it was placed on the schematic; the model
+  fitted to the extracted cells would now put every point within 1.5 % from 0.307 to 0.311 V
+  (``make vref-window`` on the parameters of that run), the range where the model and the
+  transistors ended one code apart at a fast corner on the schematic (Search centred in the
+  dark), so it was not moved without a run of its own.
+- The mismatch row's worst rose from 0.60 % to 0.74 % (every sample at code 11). An earlier run
+  on Magic's own netlists, before the parallel devices were merged, gave 2.02 % at tt sample 4,
+  where samples 3 and 4 ended at code 10. There each finger of a drawn device is an instance
+  of its own and draws its own mismatch; merged, each device draws once for its whole area, as
+  in the schematic. Which device moved those two samples was not isolated.
+- INL rose from 0.10 % to 0.19 % (ss_hot). Its cause was not isolated.
+- The frame's spread rose from 0.82 % to 1.19 % (ss_hot), where the nominal point now sits
+  at code 7, near a code boundary, so mismatch splits the frame between two codes; this was
+  read from the codes, not isolated by a run.
+- The pin loop's margin fell from 95.4 to 88.9 deg (ff_cold, 0.2 pF) with the wiring on the
+  pin stage's nodes, and the noise fell from 0.65 to 0.62 mV, since the clamp capacitor's
+  bottom plate no longer loads ``x``.
+- The CTIA output moves by 1.7 to 3.8 mV in the 2 us after each last trial's sample
+  (settle_mv), where it moved by at most 1.03 mV. A rerun of the tt nominal deck to 127 us with
+  its waveforms saved shows why: the step has settled by the sample, and the strobe at 124.0 us
+  then pulls ``inn`` down by 1.4 mV and the CTIA output by 5.6 mV within 20 ns, which recover
+  over about 1 us and leave 0.6 mV at 125.1 us. ``hold`` swings by +1.7 and -2.0 mV around
+  the decision and returns. The path from the strobe to ``inn`` was not isolated (the
+  photodiode's 0.5 pF to VDD and the supply's 1 Ohm source are candidates), nor whether the
+  swing on ``hold`` moves the decisions; ``comparator_memory`` and the cell's own row read no
+  wrong decision. With the comparator as first drawn (before it was made smaller) the same
+  figure was 0.26 mV at tt.
+- OUT moves by 2.3 to 2.9 mV between 0.5 us after the sample switch opens and the read 5 us
+  later, where it moved by 0.07 mV: the kick on ``hold`` when reset and clamp close (Hold
+  disturbed after the sample).
+
+Planted faults on drawn cells
+-----------------------------
+
+Once the calibration source was drawn, the mirror fault, which changed only its schematic,
+simulated the unchanged extraction, and ``frame`` no longer failed (``signoff run`` on
+fd4214a's parent: no item of frame_spread went from pass to fail). Each fault that changes a
+drawn cell now changes its layout script as well, so that the extraction matches: the small
+mirror units stand in the large units' places with their rings tied by metal lines beside each
+column, and the Miller fault's resistor end gets a ``d1`` track in its strip and a riser to the
+first strip's ``d1``. Each fault's build remakes the merged netlist that the benches simulate.
+
+CPU time with every cell extracted
+----------------------------------
+
+With every cell simulated from Magic's own extraction, ``signoff run signoff/betsi.toml`` alone
+took 154.4 CPU-minutes (8 cores, 25.1 minutes) against 81.0 for the whole clean-clone run on
+9e2b640 on an earlier day. Two things were at work. The machine itself had slowed: a copy of
+9e2b640's channel deck at tt ran in 158 CPU-seconds, where that tree's run had taken 108 s
+for it. And the drawn cells had more devices: Magic writes each group of fingers as a device
+of its own, so each level shifter simulated as 18 transistors where its schematic has 10, and the
+comparator's and the core's extractions held 24 and 15 transistors more than their merged
+netlists. Run side
+by side, the channel deck at tt took 208 to 214 s on Magic's netlists against 158 s for
+9e2b640's deck; the level shifters alone back on their schematic took the first 40 us of the
+deck from 23.9 to 16.9 s. ``pretrim`` at tt took 39 s against 27 s, of which the supplies'
+ramp costs 3 to 7 % (the same deck with the supplies stepped).
+
+``layout/merge_parallel.py`` now merges each cell's parallel devices (same model, length, gate,
+bulk and pair of source and drain nets) into one device whose width and junction areas are the
+sums and whose finger count is the number of pieces, and the channel's configuration simulates
+that netlist (its ``extracted`` key, which signoff matches against the schematic). Every
+capacitor stays. The channel deck at tt then ran in 148 s against 208 s and its gain moved by
+0.014 % (-0.5822 % to -0.5964 %). ``signoff run signoff/betsi.toml`` took 122.7 CPU-minutes
+(16a6ca1), and the clean-clone ``.ci/run`` on 1675cb4, every configuration included, took
+113.5 CPU-minutes (user 112.1) and 19.3 minutes on 8 cores, with every row's value as in the
+run on 16a6ca1.
+The unchanged tree before the cells were drawn (95d126c), run the same way on the same machine
+right after, took 105.3 CPU-minutes and 17.4 minutes, so the drawn cells cost about 8 % more
+than the schematics did (113.5 over 105.3). Both are over the 100 CPU-minutes on this machine's
+day; the pending list holds the item.

@@ -31,61 +31,65 @@ written as a user guide with its plots, is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from a whole sign-off run, `signoff run signoff/betsi.toml` as `make
-test` runs it in a clean clone (`.ci/run` on commit 282f36f; the runs on aa5bace, 52886a5 and
-9e2b640 gave the same value for every row), over the five corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot. The transistor benches simulate the core as extracted from its
-layout and every other block from its schematic; the model rows come from the real-number model
-fitted to block runs at the same corner. The worst value is given with where it occurred. The
-run leaves the whole table in `build/signoff/betsi/spec/table.md`, and the datasheet gives every
-row at every corner with the gain, noise and power budgets.
+test` runs it in a clean clone (`.ci/run` on commit 1675cb4), over the five corners tt, ss_cold,
+ss_hot, ff_cold and ff_hot. The transistor benches simulate every leaf cell as extracted from its
+layout (parallel devices merged) and the kit's buffers from the kit's layout, with the routes
+between cells as estimated loads; the model rows come from the real-number model fitted to block
+runs at the same corner. The worst value is given with where it occurred, and the last column
+gives the worst value of the clean-clone run on 9e2b640, whose benches simulated only the core
+as extracted and the other cells from their schematics. The run leaves the whole table in
+`build/signoff/betsi/spec/table.md`, and the datasheet gives every row at every corner with the
+gain, noise and power budgets.
 
-| Row | Worst | Where | Limit | Status |
-|---|---|---|---|---|
-| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 1.82 % | ss_hot, +15 | 3 % | met at all 15 points |
-| Main function at typical (`channel`) | 0.39 % | tt, code 11 | 3 % | met |
-| Main function at every corner (`channel`, cf_skew 0) | 1.14 % | ff_cold | 3 % | met |
-| Gain error under mismatch (`channel`, 8 seeds) | 0.60 % | tt, sample 6 | 3 % | met |
-| Gain error, stretch | 1.82 % | ss_hot, +15 | 1.5 % | missed at 1 of 15 points (pending list) |
-| Calibration time (`channel`) | 123.5 us | every corner | 200 us | met |
-| Power, both supplies (`power`) | 56.5 uW | tt | 60 uW | met; 1.0 uW of it is the logic on its cells' transistors, an upper bound from its start-up count |
-| Gain error before trim, code 12 (`pretrim`) | 20.3 % | ff_cold, -15 | reported | |
-| INL over 1.4 V (`inl`, eight held integrations) | 0.10 % | ff_cold | 0.5 % | met |
-| Read noise after CDS, estimate from .noise (`noise`) | 0.65 mV | ss_hot | 1 mV | met; stretch 0.5 mV missed (pending list) |
-| Phase margin in reset (`loop`) | 62.1 deg | ff_hot | 60 deg | met |
-| Phase margin in integration (`loop`) | 90.6 deg | ff_hot | 60 deg | met |
-| Model against transistors, calibrated gain (`model`) | 0.16 % | ss_hot | 1 % | met; same code as the transistors at every corner |
-| Gain spread over a 36 x 80 frame (`frame`, model) | 0.82 % | ss_hot | 1.5 % | met |
-| Failed checks of the logic bench (`logic`) | 0 | | 0 | met |
-| Unknown outputs after reset (`logic`) | 0 | | 0 | met |
-| Routing violations (`flow`) | 0 | | 0 | met |
-| Setup and hold slack, slow and fast, 5 % derate (`flow`) | 249.4 ns, 0.103 ns | slow, fast | 0 ns | met |
-| Reference settled at the first trial, 0.2 and 10 pF on the pin, from power-up and after an EN cycle (`cal_isrc_block`) | 0.039 % | ss_hot, 10 pF, power-up | 0.1 % | met |
-| Pin loop's phase margin, 0.2 pF (`cal_isrc_loops`) | 95.4 deg | ff_cold | 60 deg | met |
-| Gate follower loop's phase margin (`cal_isrc_loops`) | 63.8 deg | ff_cold | 60 deg | met |
-| Wrong comparator decisions (`comparator_block`) | 0 | every corner | 0 | met |
-| Search at code 0 or 31 (`channel`) | 0 | every point | 0 | met |
-| Static power of the blocks in integration (`power_blocks`) | 55.3 uW at tt, 60.9 uW at ff_cold | | reported | |
-| Leakage into the summing node, reset open (`ctia_core_leak`, extracted core) | +0.23 pA | ff_hot | reported | |
-| OTA DC gain, extracted core (`ctia_core_gain`, `signoff/core.toml`) | 105 dB | ff_hot | 70 dB | met |
+| Row | Worst, extracted | Where | Limit | Status | Schematic cells (9e2b640) |
+|---|---|---|---|---|---|
+| Gain error after calibration (`channel`, cf_skew -15, 0, +15) | 1.99 % | ss_hot, 0 | 3 % | met at all 15 points | 1.82 % |
+| Main function at typical (`channel`) | 0.59 % | tt, code 11 | 3 % | met | 0.39 % |
+| Main function at every corner (`channel`, cf_skew 0) | 1.99 % | ss_hot | 3 % | met | 1.14 % |
+| Gain error under mismatch (`channel`, 8 seeds) | 0.74 % | tt, sample 3 | 3 % | met | 0.60 % |
+| Gain error, stretch | 1.99 % | ss_hot, 0 | 1.5 % | missed at 3 of 15 points (pending list) | 1.82 % |
+| Calibration time (`channel`) | 123.5 us | every corner | 200 us | met | 123.5 us |
+| Power, both supplies (`power`) | 56.5 uW | tt | 60 uW | met; 1.0 uW of it is the logic on its cells' transistors, an upper bound from its start-up count | 56.5 uW |
+| Gain error before trim, code 12 (`pretrim`) | 19.9 % | ff_cold, -15 | reported | | 20.3 % |
+| INL over 1.4 V (`inl`, eight held integrations) | 0.19 % | ss_hot | 0.5 % | met | 0.10 % |
+| Read noise after CDS, estimate from .noise (`noise`) | 0.62 mV | ss_hot | 1 mV | met; stretch 0.5 mV missed (pending list) | 0.65 mV |
+| Phase margin in reset (`loop`) | 62.4 deg | ff_hot | 60 deg | met | 62.1 deg |
+| Phase margin in integration (`loop`) | 91.3 deg | ff_hot | 60 deg | met | 90.6 deg |
+| Model against transistors, calibrated gain (`model`) | 0.15 % | ss_hot | 1 % | met; same code as the transistors at every corner | 0.16 % |
+| Gain spread over a 36 x 80 frame (`frame`, model) | 1.19 % | ss_hot | 1.5 % | met | 0.82 % |
+| Failed checks of the logic bench (`logic`) | 0 | | 0 | met | 0 |
+| Unknown outputs after reset (`logic`) | 0 | | 0 | met | 0 |
+| Routing violations (`flow`) | 0 | | 0 | met | 0 |
+| Setup and hold slack, slow and fast, 5 % derate (`flow`) | 249.4 ns, 0.103 ns | slow, fast | 0 ns | met | same |
+| Reference settled at the first trial, 0.2 and 10 pF on the pin, from power-up and after an EN cycle (`cal_isrc_block`) | 0.035 % | ss_hot, 10 pF, power-up | 0.1 % | met | 0.039 % |
+| Pin loop's phase margin, 0.2 pF (`cal_isrc_loops`) | 88.9 deg | ff_cold | 60 deg | met | 95.4 deg |
+| Gate follower loop's phase margin (`cal_isrc_loops`) | 63.8 deg | ff_cold | 60 deg | met | 63.8 deg |
+| Wrong comparator decisions (`comparator_block`) | 0 | every corner | 0 | met | 0 |
+| Search at code 0 or 31 (`channel`) | 0 | every point | 0 | met | 0 |
+| Static power of the blocks in integration (`power_blocks`) | 55.3 uW at tt, 60.9 uW at ff_cold | | reported; ss_cold not valid (pending list) | | 55.3, 60.9 uW |
+| Leakage into the summing node, reset open (`ctia_core_leak`) | +0.23 pA | ff_hot | reported | | +0.23 pA |
 
 The search ends at these codes, with these gain errors, calibrating in the dark (`channel`, same
-run):
+run; the codes of 9e2b640 in brackets where they differ):
 
 | Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
 |---|---|---|---|
-| tt | 15, +0.77 % | 11, -0.39 % | 6, +0.97 % |
-| ss_cold | 12, +0.08 % | 8, -0.28 % | 4, -0.63 % |
-| ss_hot | 12, +0.04 % | 8, -0.30 % | 3, +1.82 % |
-| ff_cold | 20, -1.03 % | 14, +1.14 % | 10, -0.83 % |
-| ff_hot | 19, +1.00 % | 14, +1.09 % | 10, -0.88 % |
+| tt | 15, +0.57 % | 11, -0.59 % | 6, +0.75 % |
+| ss_cold | 12, -0.11 % | 8, -0.47 % | 3 (4), +1.67 % |
+| ss_hot | 12, -0.14 % | 7 (8), +1.99 % | 3, +1.62 % |
+| ff_cold | 19 (20), +0.79 % | 14, +0.89 % | 10, -1.11 % |
+| ff_hot | 19, +0.74 % | 14, +0.82 % | 9 (10), +1.15 % |
 
 VREF is 0.303 V at every corner, where the model and the transistors end on the same code at
 every corner. At 0.307 V every point was within the 1.5 % stretch limit, but the fast corners'
 nominal points then change code on transistors about 2.5 mV of VREF before they do in the model,
 and `model_match` failed at ff_hot; the three attempts are in the design notes (Search centred
-in the dark). The step is settled to within 1.03 mV at the CTIA output 2 us after each last
-trial's sample (settle_mv, worst at ff_cold), and OUT is within 0.07 mV of its held level 0.5 us
-after the sample switch opens. The power figure holds both supplies of the channel, with the logic
+in the dark); with every cell extracted, the model now places the 1.5 % window at 0.307 to
+0.311 V, and VREF was not moved (design notes, Rows with every cell extracted). The CTIA output
+moves by 1.7 to 3.8 mV in the 2 us after each last trial's sample (settle_mv, worst at ff_hot),
+most of it a disturbance at the comparator's strobe, and OUT moves by 2.3 to 2.9 mV between
+0.5 us after the sample switch opens and the read 5 us later, from the kick on `hold` when reset
+and clamp close (design notes, Hold disturbed after the sample). The power figure holds both supplies of the channel, with the logic
 in Icarus, and the logic's own supply from a run of its synthesised cells on the kit's
 transistors over six cycles of its start-up count, which toggles more than integration does
 (55.44 uW from VDD, 1.2 nW from VLOGIC in the channel, 1.01 uW for the logic). The calibration
@@ -117,28 +121,21 @@ array can't be reached without crossing the array's trunks or coming within Magi
 coupling halo of `inn`. The routes between the cells
 will add to the total; the pending list holds the assembly.
 
-The last whole clean-clone run of `.ci/run`, on 9e2b640, ran alone and took 13.1 minutes on 8
-cores and 81.0 CPU-minutes (user 80.1 min, system 0.8 min), with both configurations at SIGNOFF
-PASS, the own tests at 103 passed, the logic bench at 4196 passed and every row's value as in the
-table above. The clean-clone run of `.ci/run` on 282f36f took 18.8 minutes on 8 cores and 114.5 CPU-minutes
-(user 113.3 min, system 1.2 min), with both configurations at SIGNOFF PASS, the own tests at 103
-passed and the logic bench at 4196 passed. A later clean-clone run on aa5bace, which adds only
-documents and code that the two loop benches share, passed the same way with every row's value
-unchanged; it ran beside another sign-off run for part of its time, so its 28.6 minutes and 107.1
-CPU-minutes measure the machine more than the work. The run on 52886a5, which changes only
-documents, ran alone and took 15.7 minutes and 97.8 CPU-minutes for the same work that took
-114.5 on 282f36f. The tree one commit before it (89e2c86,
-whose figures are the same but for the comparator bench, which failed there at ss_cold) took
-114.8, and 26262dc, with VREF at 0.307 V, 100.5. CPU time on these machines changes with the
-machine's state more than with the work: on one machine a copy of one `channel` deck took 71, 142
-and 91 CPU-seconds at three times of the day, and one earlier tree took 85.8 CPU-minutes alone and
-136.0 beside another run. The run is therefore over the 100 CPU-minutes that keep a 2-core machine
-well inside CI's 120 minutes, and the item stands on the pending list; on 2 cores it would take
-about 57 minutes (an estimate: the CPU time over two cores). In a timed `make test` of an earlier
-tree (e5de68f, 81.8 CPU-minutes), the 23 `channel` runs took 34 of them, the model 9.5, `frame`
-and its rerun under the mirror fault 11.7, `inl` 7.9, `comparator_block` 4.4, `pretrim` 4.0 and
-`power` 3.5. Each whole-channel run spends most of its time on the level shifters' edges (design
-notes, CPU time of a sign-off run).
+The clean-clone run of `.ci/run` on 1675cb4 (every cell drawn and extracted) took 19.3 minutes
+and 113.5 CPU-minutes (user 112.1 min, system 1.4 min) on 8 cores, with every configuration at
+SIGNOFF PASS, the own tests at 106 passed and the logic bench at 4196 passed. The unchanged tree
+before it (95d126c, only the core drawn), run the same way on the same machine right after,
+took 17.4 minutes and 105.3 CPU-minutes (user 104.1 min), with every row's value as in its
+earlier run on 9e2b640, which had taken 81.0 CPU-minutes on an earlier day. The drawn cells
+therefore cost about 8 % more CPU time than the schematics did, and the machine's own speed
+moves the figure by more than that: on one machine a copy of one `channel` deck took 108 and
+158 CPU-seconds on two days, and an earlier tree 67.7 and 119.6 CPU-minutes. The run is over
+the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes on this machine's
+day, and the item stands on the pending list; on 2 cores it would take about 57 minutes (an
+estimate: the CPU time over two cores). The 23 `channel` runs are about half of it, each bound
+by its level shifters' edges at the kit's tolerances; the extracted cells are simulated with
+their parallel devices merged, which took a `channel` deck from 208 to 148 CPU-seconds (design
+notes, CPU time with every cell extracted).
 
 ## Use
 
@@ -210,7 +207,8 @@ current at or below 20 pA from EN until `cal_done` rises, because the photocurre
 0.0083 % lower would. The `channel` bench calibrates in the dark. The calibration source's pin
 stage is biased from IBIAS whenever VDD is up, through an always-on tap of the bias cell
 (`ibias_on`), so the reference is settled whenever EN rises; EN may come as soon as 2.5 us after
-VDD (`cal_isrc_block` from power-up, and `channel`, which starts the source from zero).
+VDD (`cal_isrc_block`, whose supply ramps over 5 us, and `channel`, whose supplies ramp over
+1 us with every node at zero).
 
 ## Sequence
 
@@ -240,8 +238,9 @@ between rising clock edges; the benches change them at the half cycle.
 
 The sample switch turns off slowly, in about 50 ns: a local inverter pulls its gate down through
 a 1 uA bias unit onto about 10 fF. Its channel charge then flows back into `x`, and the
-pedestal on `hold` is 6 to 10 mV and changes by at most 2.3 mV over the swing at every corner,
-crossed corners included (`cds_block`). T_int is measured to the fall of that gate.
+pedestal on `hold` is 6 to 10 mV and changes by at most 2.66 mV over the swing at every corner
+on the extracted cell (`cds_pedestal`), and by at most 2.3 mV at the crossed corners on the
+schematic (`cds_block`). T_int is measured to the fall of that gate.
 
 ## Files
 
@@ -282,15 +281,15 @@ extraction with its parallel devices merged into one device each (`layout/merge_
 built by make into `build/merged/`), which signoff matches against the schematic before it
 simulates it.
 
-| Configuration | Row on the cell alone (bench) | Limit |
-|---|---|---|
-| `signoff/core.toml` | OTA DC gain in reset, loaded by the clamp capacitor (`ctia_core_gain`) | at least 70 dB |
-| `signoff/cal_isrc.toml` | output current at the first trial against its settled value, from power-up, 0.2 and 10 pF on the pin, bias tap ideal (`cal_isrc_first_trial`) | at most 0.1 % |
-| `signoff/comparator.toml` | wrong decisions for steps of 0.8 mV either side of VREF, alone and after large decisions (`comparator_decisions`) | 0 |
-| `signoff/cds.toml` | change of the `hold` pedestal over the swing (`cds_pedestal`) | at most 4.2 mV |
-| `signoff/colbuf.toml` | follower gain over the CDS swing (`colbuf_gain`) | at least 0.995 |
-| `signoff/bias.toml` | worst error of the bias currents and the always-on tap against their design values (`bias_currents`) | at most 5 % |
-| `signoff/lvlup.toml` | delay, worst edge, at the corner's VLOGIC (`lvlup_delay`) | at most 10 ns |
+| Configuration | Row on the cell alone (bench) | Limit | Worst, 1675cb4 |
+|---|---|---|---|
+| `signoff/core.toml` | OTA DC gain in reset, loaded by the clamp capacitor (`ctia_core_gain`) | at least 70 dB | 105.2 dB, ff_hot |
+| `signoff/cal_isrc.toml` | output current at the first trial against its settled value, from power-up, 0.2 and 10 pF on the pin, bias tap ideal (`cal_isrc_first_trial`) | at most 0.1 % | 0.034 %, ss_hot, 10 pF |
+| `signoff/comparator.toml` | wrong decisions for steps of 0.8 mV either side of VREF, alone and after large decisions (`comparator_decisions`) | 0 | 0 |
+| `signoff/cds.toml` | change of the `hold` pedestal over the swing (`cds_pedestal`) | at most 4.2 mV | 2.66 mV, ff_hot |
+| `signoff/colbuf.toml` | follower gain over the CDS swing (`colbuf_gain`) | at least 0.995 | 0.9990, ff_hot |
+| `signoff/bias.toml` | worst error of the bias currents and the always-on tap against their design values (`bias_currents`) | at most 5 % | 4.2 %, ff_cold |
+| `signoff/lvlup.toml` | delay, worst edge, at the corner's VLOGIC (`lvlup_delay`) | at most 10 ns | 2.09 ns, ss_hot |
 
 Two planted faults guard the layouts: `trim_unit_on_wrong_bit.patch` wires one trim unit to the
 wrong bit in the core's script, and `colbuf_well_on_vdd.patch` ties the column follower's n-well
