@@ -898,7 +898,8 @@ schematics:
   transistors ended one code apart at a fast corner on the schematic (Search centred in the
   dark), so it was not moved without a run of its own.
 - The mismatch row's worst rose from 0.60 % to 0.74 % (every sample at code 11). An earlier run
-  on Magic's own netlists, before the parallel devices were merged, gave 2.02 % at tt sample 4,
+  on Magic's own netlists (149814e), before the parallel devices were merged, gave 2.02 % at tt
+  sample 4,
   where samples 3 and 4 ended at code 10. There each finger of a drawn device is an instance
   of its own and draws its own mismatch; merged, each device draws once for its whole area, as
   in the schematic. Which device moved those two samples was not isolated.
@@ -927,8 +928,8 @@ Planted faults on drawn cells
 -----------------------------
 
 Once the calibration source was drawn, the mirror fault, which changed only its schematic,
-simulated the unchanged extraction, and ``frame`` no longer failed (``signoff run`` on
-fd4214a's parent: no item of frame_spread went from pass to fail). Each fault that changes a
+simulated the unchanged extraction, and ``frame`` no longer failed (``signoff run
+signoff/betsi.toml`` on 149814e: no item of frame_spread went from pass to fail). Each fault that changes a
 drawn cell now changes its layout script as well, so that the extraction matches: the small
 mirror units stand in the large units' places with their rings tied by metal lines beside each
 column, and the Miller fault's resistor end gets a ``d1`` track in its strip and a riser to the
@@ -938,7 +939,7 @@ CPU time with every cell extracted
 ----------------------------------
 
 With every cell simulated from Magic's own extraction, ``signoff run signoff/betsi.toml`` alone
-took 154.4 CPU-minutes (8 cores, 25.1 minutes) against 81.0 for the whole clean-clone run on
+took 154.4 CPU-minutes (149814e, 8 cores, 25.1 minutes) against 81.0 for the whole clean-clone run on
 9e2b640 on an earlier day. Two things were at work. The machine itself had slowed: a copy of
 9e2b640's channel deck at tt ran in 158 CPU-seconds, where that tree's run had taken 108 s
 for it. And the drawn cells had more devices: Magic writes each group of fingers as a device
