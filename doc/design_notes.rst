@@ -871,13 +871,13 @@ Hold disturbed after the sample
 
 On the channel with every cell extracted, OUT moved by 7.9 mV between 0.5 us after the sample
 switch opened and the read 5 us later, where the schematic had moved 0.009 mV, and the gain at
-tt moved by -0.7 % (``channel`` at tt). The hold riser ran up the clamp capacitor's edge and
+tt moved by -0.7 % (``signoff sim`` of ``channel`` at tt on 5de3384). The hold riser ran up the clamp capacitor's edge and
 took 0.19 fF from ``in`` and 0.15 fF from ``x``. When reset and clamp close after the sample,
 ``in`` and ``x`` step back by the signal, so the kick on ``hold`` follows the signal, and the
 search does not see it, because the comparator judges ``hold`` before they close. A grounded
 Metal4 strip now stands between the riser and the capacitor: 0.011 fF from ``in`` and 0.081 fF
-from ``x`` remain, mostly at the sample switch's own contacts, and OUT moves by 2.5 mV (-0.62 %
-at tt where the schematic gave -0.39 %).
+from ``x`` remain, mostly at the sample switch's own contacts (not isolated further), and OUT
+moves by 2.5 mV (-0.62 % at tt where the schematic gave -0.39 %; the same bench on 5b487d3).
 
 Rows with every cell extracted
 ------------------------------
