@@ -30,12 +30,13 @@ build/cells:
 # drawn cells: Magic Tcl, then DRC, LVS and extraction through each cell's configuration
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# each cell's own configuration; the core's is signoff/core.toml
+cell_config = $(if $(filter ctia_core,$(1)),signoff/core.toml,signoff/$(1).toml)
+
 layout: $(LAYOUTS) $(DRAWN:%=build/cells/%.spice)
-	@for cell in $(DRAWN); do \
-	    config=signoff/$$cell.toml; [ $$cell = ctia_core ] && config=signoff/core.toml; \
-	    signoff run $$config --only drc,lvs,pex || exit 1; \
-	    signoff extract $$config $$cell || exit 1; \
-	done
+	@set -e; $(foreach cell,$(DRAWN),\
+	    signoff run $(call cell_config,$(cell)) --only drc,lvs,pex; \
+	    signoff extract $(call cell_config,$(cell)) $(cell);)
 
 # Magic exits 0 when its script fails, so the old GDS goes first and an empty one stops make
 build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
@@ -48,7 +49,7 @@ build/layout/%.gds: layout/%.tcl layout/kit_steps.tcl layout/rhigh_marks.py
 # benches simulate
 build/merged/%.spice: build/layout/%.gds build/cells/%.spice layout/merge_parallel.py
 	@mkdir -p build/merged
-	signoff extract $(if $(filter ctia_core,$*),signoff/core.toml,signoff/$*.toml) $*
+	signoff extract $(call cell_config,$*) $*
 	$(PYTHON_EXE) layout/merge_parallel.py build/extracted/$*.spice $@
 
 # picture of each drawn cell for the documents

@@ -432,7 +432,8 @@ Signal range and timing
        (``cal_isrc_loops``); a 1 % step of IREF overshoots by at most 4.0 % (``cal_isrc_block``)
 
 Every leaf cell is drawn in Magic and signed off alone (DRC, LVS and a row on its extracted
-netlist). The areas below are the cells' bounding boxes; the cells are not yet placed together,
+netlist). The areas below are the cells' bounding boxes of the drawn layouts (signoff's
+CELL.area_um2 in the clean-clone run on 1675cb4); the cells are not yet placed together,
 so the routes between them are not drawn.
 
 .. list-table::

@@ -837,6 +837,24 @@ row on the extracted netlist). What failed on the way, with its fix:
   pSD.j1).
 - Magic exits 0 when its script fails and leaves the last GDS in place, so a broken script
   passed ``make`` unseen; the rule now deletes the GDS first and stops when none is written.
+- ``cal_isrc_loops`` split the gate node at the devices named xmf and xmk, which the extracted
+  netlist numbers X0, X1 and so on, so it stopped with 'no device xmf'. ``split_node.tcl`` now
+  also picks devices by model, size and the net on a given terminal (``node1,3=g`` for the
+  follower's load), and the bench names its devices that way.
+
+Operating point of ``power_blocks`` at ss_cold
+----------------------------------------------
+
+With every cell extracted, the DC operating point of ``power_blocks`` at ss_cold failed Newton,
+gmin and source stepping and converged only through ngspice's transient fallback, which left
+the integrator railed (``octa`` 7 mV, ``inn`` 2.31 V, the core at 5.5 uA against 9.2 to 9.4 uA
+at the other corners), so the reported power_analog reads 38.8 uW there (``signoff run
+signoff/betsi.toml`` on 149814e and 16a6ca1). Nodesets on the bias lines and on the core's and
+the calibration source's inner nodes at their tt levels, and the default gmin in place of
+1e-15, gave the same state (copies of the ss_cold deck). With the bench resistor that holds the
+integrator's DC level at 10 MOhm instead of 1 GOhm the fallback reached 1.79 V at ``octa``, but
+that resistor then carries current, so it was not taken. The cause is not found; the row is
+reported only and stands on the pending list.
 
 Power-up of the transient benches
 ---------------------------------

@@ -332,4 +332,8 @@ test belongs to a part that is not built yet says so; such parts are on the pend
      - minor
      - The channel's aim counts the logic and the routes (25,000 um2 in all). Until the channel
        is assembled, the routes between drawn cells keep estimated loads at the top.
-     - Belongs to the drawing of the cells, which is not built yet (pending list).
+     - Every cell drawn; each cell's own estimates left the top, the routes keep 3 fF on
+       ``hold`` and 20 fF on ``vbp`` and ``vbc`` (``top/betsi_channel.spice``). The README and
+       the datasheet give each cell's area and the total with the logic, 24,153 um2 before the
+       routes (signoff's CELL.area_um2, clean-clone run on 1675cb4). The assembly itself is on
+       the pending list (channel_assembly).

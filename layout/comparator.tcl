@@ -321,29 +321,21 @@ place_row N 0
 
 # Stubs on the channel: net, x, and what drops to it
 set stubs {}
-foreach entry $rowN {
-    lassign $entry name shape well nets
-    set cx [dict get $centresN $name]
-    foreach pin [pins $shape $nets N] {
-        lassign $pin kind net px py
-        set x [expr {$cx + $px}]
-        if {$kind ne "G" && $shape in $small} {
-            set x [expr {$cx + ($px < 0 ? -$jog : $jog)}]
-        }
-        lappend stubs [list $net $x]
+foreach side {N P} {
+    if {$side eq "P"} {
+        set stubsN [llength $stubs]
     }
-}
-set stubsN [llength $stubs]
-foreach entry $rowP {
-    lassign $entry name shape well nets
-    set cx [dict get $centresP $name]
-    foreach pin [pins $shape $nets P] {
-        lassign $pin kind net px py
-        set x [expr {$cx + $px}]
-        if {$kind ne "G" && $shape in $small} {
-            set x [expr {$cx + ($px < 0 ? -$jog : $jog)}]
+    foreach entry [set row$side] {
+        lassign $entry name shape well nets
+        set cx [dict get [set centres$side] $name]
+        foreach pin [pins $shape $nets $side] {
+            lassign $pin kind net px py
+            set x [expr {$cx + $px}]
+            if {$kind ne "G" && $shape in $small} {
+                set x [expr {$cx + ($px < 0 ? -$jog : $jog)}]
+            }
+            lappend stubs [list $net $x]
         }
-        lappend stubs [list $net $x]
     }
 }
 set busyMetal4 {}

@@ -96,7 +96,8 @@ transistors over six cycles of its start-up count, which toggles more than integ
 source's pin stage, biased whenever VDD is up, draws about 0.8 uA of it.
 
 Every leaf cell is drawn and passes the kit's DRC and LVS in its own configuration. The areas
-are the cells' bounding boxes (signoff's CELL.area_um2); the channel's cells are not yet placed
+are the cells' bounding boxes of the drawn layouts (signoff's CELL.area_um2 in the clean-clone
+run on 1675cb4; the logic's from `flow` in that run); the channel's cells are not yet placed
 together, so the routes between them are not drawn.
 
 | Cell | Size | Area | Aim |
