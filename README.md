@@ -122,7 +122,10 @@ array can't be reached without crossing the array's trunks or coming within Magi
 coupling halo of `inn`. The routes between the cells
 will add to the total; the pending list holds the assembly.
 
-The clean-clone run of `.ci/run` on 1675cb4 (every cell drawn and extracted) took 19.3 minutes
+The last clean-clone run of `.ci/run`, on 1f159ef (which changes only the comparator script's
+loops, with the same GDS, a Makefile rule and documents), took 18.5 minutes and 111.1 CPU-minutes
+(user 109.7 min, system 1.4 min) on 8 cores, with every configuration at SIGNOFF PASS and every
+row's value as on 1675cb4. The clean-clone run of `.ci/run` on 1675cb4 (every cell drawn and extracted) took 19.3 minutes
 and 113.5 CPU-minutes (user 112.1 min, system 1.4 min) on 8 cores, with every configuration at
 SIGNOFF PASS, the own tests at 106 passed and the logic bench at 4196 passed. The unchanged tree
 before it (95d126c, only the core drawn), run the same way on the same machine right after,
