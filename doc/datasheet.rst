@@ -163,7 +163,7 @@ after the synchronised EN, when ``cal_done`` rises (123.5 us after EN at 1 MHz).
 Keep the excitation off and the photodiode current at or below 20 pA from EN until ``cal_done``
 rises. The photocurrent adds to the 120 fC reference charge during each trial (10 us from the
 clamp opening to the sample), so each pA moves the search's threshold as a gain 0.0083 % lower
-would. The search is centred for the dark. Light moves the threshold as about 0.1 mV of VREF a pA
+would. VREF is placed for the dark. Light moves the threshold as about 0.1 mV of VREF a pA
 would, so 20 pA acts as VREF 2 mV higher. With VREF at 0.305 V in the dark, the points that
 then change code ended within 1.5 % (ff_cold nominal on code 15 at -1.20 %, ss_hot and
 ss_cold with +15 % on code 4 at -0.65 and -0.63 %; ``signoff sim`` of ``channel`` on the tree
@@ -203,7 +203,8 @@ the same corner. Every figure below comes from the same run unless another is na
 
 .. include:: results_table.rst
 
-The search ends at these codes, calibrating in the dark (``channel``):
+The search ends at these codes, calibrating in the dark (``channel``). cf_skew is a percentage
+of the nominal fixed capacitance, 71.2 fF, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +249,8 @@ were not measured again with every cell extracted, where the kick on ``hold`` af
 adds about -0.2 % (Design notes, Hold disturbed after the sample).
 
 The search trims the CDS gain, the OTA's finite gain and the calibration current's window out,
-because the reference charge passes through all of them; what is left is the rounding to a code
-and the terms that differ between the calibration step and an integration.
+because the reference charge passes through all of them; what is left is the rounding down to a
+code and the terms that differ between the calibration step and an integration.
 
 .. list-table::
    :header-rows: 1
@@ -258,11 +259,13 @@ and the terms that differ between the calibration step and an integration.
    * - Term
      - Size
      - Measured by
-   * - Rounding to the nearest code, half a 2.45 fF step
-     - +-1.16 % (fast capacitors) to +-1.36 % (slow)
+   * - Rounding down to the code below the threshold, one 2.45 fF step
+     - a window of 2.32 % (fast capacitors) to 2.72 % (slow)
      - ``ctia_core_caps`` (extracted), through the model's bit values at each corner
    * - Threshold off its centre, one VREF for every corner
-     - -0.23 to +0.15 % of the capacitance
+     - -0.23 to +0.15 % of the capacitance, placed with only the core extracted; with every
+       cell extracted the threshold is not centred at VREF = 0.303 V (Design notes, Rows with
+       every cell extracted)
      - the model's equations with the ``model`` bench's parameters (Design notes, Search
        centred in the dark)
    * - Sample and clamp pedestals, net, and the OTA's input during an integration
@@ -591,8 +594,10 @@ Limitations
 - The stretch limits are missed: gain error over 1.5 % at three points of fifteen (worst 1.99 %,
   ss_hot, nominal) and 0.62 mV of noise (ss_hot). The pending list gives the reasons.
 - The trim step is 2.45 fF, not 2 fF: the kit's smallest MIM is 2.15 fF before any wiring (Design
-  notes, Trim step of 2 fF). The gain after calibration therefore lies within about half a step
-  (1.16 to 1.36 %) of 10 mV/pA, and where the target falls near a code boundary, mismatch
-  splits a frame between two codes.
+  notes, Trim step of 2 fF). The search keeps the largest code whose trial lies below VREF, so
+  the gain after calibration lies in a window one step wide (2.32 to 2.72 %) above the search's
+  threshold. At the fifteen corner and skew points it lies within -1.11 to +1.99 %, and a fixed
+  capacitor between those skews can end nearer the top of the window. Where the target falls
+  near a code boundary, mismatch splits a frame between two codes.
 - The channel bench ramps the supplies from zero over 1 us and ``cal_isrc_block`` over 5 us; a
   slower rise has not been simulated.

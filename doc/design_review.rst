@@ -337,3 +337,9 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        the datasheet give each cell's area and the total with the logic, 24,153 um2 before the
        routes (signoff's CELL.area_um2, clean-clone run on 1675cb4). The assembly itself is on
        the pending list (channel_assembly).
+   * - R31
+     - The datasheet put the calibrated gain within half a step of 10 mV/pA; the search keeps
+       the code below its threshold, a window one step wide.
+     - minor
+     - The datasheet gives that window, 2.32 to 2.72 %.
+     - ``gain_error``, fifteen points.

@@ -70,7 +70,8 @@ gain, noise and power budgets.
 | Leakage into the summing node, reset open (`ctia_core_leak`) | +0.23 pA | ff_hot | reported | | +0.23 pA |
 
 The search ends at these codes, with these gain errors, calibrating in the dark (`channel`, same
-run; the codes of 9e2b640 in brackets where they differ):
+run; the codes of 9e2b640 in brackets where they differ). cf_skew is a percentage of the
+nominal fixed capacitance, 71.2 fF, at every corner.
 
 | Corner | cf_skew -15 | cf_skew 0 | cf_skew +15 |
 |---|---|---|---|
