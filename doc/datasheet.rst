@@ -263,7 +263,7 @@ code and the terms that differ between the calibration step and an integration.
      - a window of 2.32 % (fast capacitors) to 2.72 % (slow)
      - ``ctia_core_caps`` (extracted), through the model's bit values at each corner
    * - Threshold off its centre, one VREF for every corner
-     - -0.23 to +0.15 % of the capacitance, placed with only the core extracted; with every
+     - -0.23 to +0.15 % of the capacitance, measured with only the core extracted; with every
        cell extracted the threshold is not centred at VREF = 0.303 V (Design notes, Rows with
        every cell extracted)
      - the model's equations with the ``model`` bench's parameters (Design notes, Search

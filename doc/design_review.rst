@@ -338,8 +338,8 @@ test belongs to a part that is not built yet says so; such parts are on the pend
        routes (signoff's CELL.area_um2, clean-clone run on 1675cb4). The assembly itself is on
        the pending list (channel_assembly).
    * - R31
-     - The datasheet put the calibrated gain within half a step of 10 mV/pA; the search keeps
-       the code below its threshold, a window one step wide.
+     - Datasheet gave the calibrated gain within half a step; the search keeps the code below
+       its threshold, a one-step window.
      - minor
-     - The datasheet gives that window, 2.32 to 2.72 %.
-     - ``gain_error``, fifteen points.
+     - Datasheet's Limitations and gain error budget give that window.
+     - ``gain_error`` (``channel``, fifteen points, clean-clone run on 0eb495a).
