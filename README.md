@@ -123,10 +123,13 @@ array can't be reached without crossing the array's trunks or coming within Magi
 coupling halo of `inn`. The routes between the cells
 will add to the total; the pending list holds the assembly.
 
-The last clean-clone run of `.ci/run`, on 1f159ef (which changes only the comparator script's
-loops, with the same GDS, a Makefile rule and documents), took 18.5 minutes and 111.1 CPU-minutes
-(user 109.7 min, system 1.4 min) on 8 cores, with every configuration at SIGNOFF PASS and every
-row's value as on 1675cb4. The clean-clone run of `.ci/run` on 1675cb4 (every cell drawn and extracted) took 19.3 minutes
+The last clean-clone run of `.ci/run`, on bc8d993 (a copy of ../shared beside the clone, empty
+HOME, CI=true), took 14.1 minutes and 83.5 CPU-minutes (user 82.2 min, system 1.3 min) on 8
+cores, with every configuration at SIGNOFF PASS, the own tests at 106 passed, the logic bench at
+4196 passed and signoff/betsi.toml's values.csv identical to that of the clean-clone run on
+0eb495a just before it on the same machine, which took 11.7 minutes and 65.6 CPU-minutes. Those two trees change only documents
+after 1f159ef, whose clean-clone run in an earlier session took 18.5 minutes and 111.1 CPU-minutes
+(user 109.7 min, system 1.4 min) with every row's value as on 1675cb4. The clean-clone run of `.ci/run` on 1675cb4 (every cell drawn and extracted) took 19.3 minutes
 and 113.5 CPU-minutes (user 112.1 min, system 1.4 min) on 8 cores, with every configuration at
 SIGNOFF PASS, the own tests at 106 passed and the logic bench at 4196 passed. The unchanged tree
 before it (95d126c, only the core drawn), run the same way on the same machine right after,
@@ -134,10 +137,11 @@ took 17.4 minutes and 105.3 CPU-minutes (user 104.1 min), with every row's value
 earlier run on 9e2b640, which had taken 81.0 CPU-minutes on an earlier day. The drawn cells
 therefore cost about 8 % more CPU time than the schematics did, and the machine's own speed
 moves the figure by more than that: on one machine a copy of one `channel` deck took 108 and
-158 CPU-seconds on two days, and an earlier tree 67.7 and 119.6 CPU-minutes. The run is over
-the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes on this machine's
-day, and the item stands on the pending list; on 2 cores it would take about 57 minutes (an
-estimate: the CPU time over two cores). The 23 `channel` runs are about half of it, each bound
+158 CPU-seconds on two days, and an earlier tree 67.7 and 119.6 CPU-minutes. The last run is
+within the 100 CPU-minutes that keep a 2-core machine well inside CI's 120 minutes, but the same
+circuits took 111.1 in an earlier session's run, so the item stands on the pending list;
+on 2 cores 111.1 CPU-minutes would take about 57 minutes (an estimate: the CPU time over two
+cores). The 23 `channel` runs are about half of it, each bound
 by its level shifters' edges at the kit's tolerances; the extracted cells are simulated with
 their parallel devices merged, which took a `channel` deck from 208 to 148 CPU-seconds (design
 notes, CPU time with every cell extracted).
